@@ -1,0 +1,94 @@
+.subckt goose_bod vref ib pd bod_ok vdd vss
+
+* power-down inverter, minimum size
+XMPI pd_n pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNI pd_n pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* divider, 12 equal segments with the tap 5 up from vss
+* 1.9 Mohm draws 1.7 uA at 3.3 V, and the switch drops under 0.1 % of vdd
+XMPD top pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR12 top d11 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR11 d11 d10 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR10 d10 d9 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR9 d9 d8 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR8 d8 d7 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR7 d7 d6 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR6 d6 tap vss sky130_fd_pr__res_high_po_0p35 l=160
+XR5 tap d4 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR4 d4 d3 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR3 d3 d2 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR2 d2 d1 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR1 d1 vss vss sky130_fd_pr__res_high_po_0p35 l=160
+XMNT tap pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias input and tail, 1.5 times ib
+XMPB ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT tail ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPBD ib pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reference input resistance, equal to the divider's at the tap
+* the tail steps when the bias wakes on a supply ramp, and only equal source
+* resistances on both gates keep that step common-mode
+XRF1 vref vref1 vss sky130_fd_pr__res_high_po_0p35 l=160
+XRF2 vref1 vref2 vss sky130_fd_pr__res_high_po_0p35 l=160
+XRF3 vref2 vref_filtered vss sky130_fd_pr__res_high_po_0p35 l=160
+
+* input pair, wells on the tail
+* 32 um2 each for offset, since 1 mV at the input is 2.4 mV of trip
+XM1 left tap tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 right vref_filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* loads, diodes and cross-coupled pair
+* the 1.29 width ratio sets the hysteresis. Minimum width and l of 6 run them in strong
+* inversion, where a threshold mismatch moves the current ratio least for the area.
+XM3 left left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM4 right right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM5 left right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.54 l=6 ad=0.16 as=0.16 pd=1.66 ps=1.66
+XM6 right left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.54 l=6 ad=0.16 as=0.16 pd=1.66 ps=1.66
+XMNR right pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output stage
+* sense is pulled up only by a copy of the right-hand current and down by a slightly
+* stronger copy of the left-hand one, so it stays low whenever the pair carries no current
+* xm9 is long to keep its branch near 0.3 uA, and xm11 gains that back 16 times
+XM9 mirror right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM10 mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.14 as=0.14 pd=1.58 ps=1.58
+XM11 sense mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM8 sense left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPM mirror pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNS sense pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* keeper, on while sense is low
+* three long devices gated by the tap hold it to tens of nA at the trip. Together with the
+* capacitor they keep sense low while the pair is starved on a supply ramp, when sense
+* would otherwise follow the wells at vdd
+XMK1 keep sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK2 sense tap keep2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK3 keep2 tap keep3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK4 keep3 tap keep vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCS sense vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* output buffer, minimum size
+XMP12 sense_n sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN12 sense_n sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP13 bod_ok sense_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN13 bod_ok sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire load
+C1 tap vss 10f
+* estimated wire load
+C2 vref_filtered vss 10f
+* estimated wire load
+C3 tail vss 5f
+* estimated wire load
+C4 left vss 3f
+* estimated wire load
+C5 right vss 3f
+* estimated wire load
+C6 sense vss 3f
+* estimated wire load
+C7 bod_ok vss 5f
+* estimated wire load
+C8 ib vss 5f
+
+.ends goose_bod

@@ -1,0 +1,68 @@
+# GOOSE
+
+GOOSE is a SKY130 hard macro for the transmit side of a monolithic optocoupler. It fires a reverse-biased avalanche-mode LED (the emitter) with a fixed charge of about 3.7 pC per bit, in two-level pulse-position modulation (2-PPM) at 10 Mb/s, and sleeps between bursts.
+
+The charge is set by a self-quenched capacitive driver. A reset PMOS holds the emitter anode at vdd between pulses. A pulse switches the anode through a transmission gate (TG) onto a discharged 2 pF MIM quench capacitor, the anode collapses by charge sharing, and the emitter avalanches until its own current has charged the capacitor to VBIAS - VBR. The avalanche then stops by itself, whatever the emitter's resistance, after a charge of CQ (VBIAS - VBR) - Cp (vdd - VBIAS + VBR). A brown-out detector, a beta-multiplier bias and three level shifters surround the driver, and a SystemVerilog encoder turns data into the in and rst pulses.
+
+```
+            vddl (1.8 V)                     vdd (3.3 V)
+  in  --->[level_shifter]--- fire ----->+--------------------------+
+  rst --->[level_shifter]--- hold ----->| goose_driver             |--- anode ---> emitter ---> VBIAS
+  pd  --->[level_shifter]--- pd_h --+-->|  interlock, gate drivers |               (off macro)
+                                    |   |  reset PMOS, keeper, TG, |
+                                    |   |  clearing NMOS, CQ       |
+                                    |   +--------------------------+
+                                    |               ^ ok
+                                    +-->[goose_bias]--ib-->[goose_bod]--bod_ok-->[goose_ctrl]--- ok
+  vref (1.2 V) ---------------------------------------------^              vddl --->+------ ready
+```
+
+## Results
+
+The figures below come from the schematic (no layout is drawn yet), each from `signoff sim signoff/goose.toml BENCH --corner tt` on the bench named. The rows of the specification and every corner are judged by `signoff run`, whose table lands in build/signoff/goose/spec/table.md.
+
+| Figure | Bench | tt, schematic | Specification |
+|---|---|---|---|
+| Charge per bit, five pulses including a bit 1 then bit 0 pair | pulse | 3.72 to 3.73 pC | 3.0 to 4.4 pC |
+| Emitter current below 10 uA after in rises | pulse | 18.5 to 18.7 ns | at most 30 ns |
+| Falling brown-out trip, 30 mismatch samples | bod | 2.831 to 2.865 V | 2.80 to 2.95 V |
+| Rising brown-out trip, same samples | bod | 2.896 to 2.930 V | |
+| Power-down release to ready, long and two-clock power-down | wake | 0.325 and 0.336 us | at most 5 us |
+| Enabled idle vdd current | idle | 5.58 uA | at most 15 uA |
+| Power-down current, vdd and vddl, VBIAS at 0 V and 8.0 V | pd | 0.097 and 0.0003 uA | at most 0.5 uA |
+| Bias start-up to 90 % | startup | 0.118 us | at most 5 us |
+| 16-bit PRBS, bit errors | prbs | 0 | 0 |
+| vdd energy per bit | prbs | 9.80 pJ | at most 8 pJ (stretch, missed) |
+| Events before the rising trip on a 10 us ramp | ramp | 0 | 0 |
+| Errors around a dip of vdd to 2.6 V | dip | 0 | 0 |
+| Charge moving across vdd 3.0 to 3.6 V | vdd_sweep | 4.38 % | under 5 % (stretch) |
+
+## Use
+
+Build the encoder library, run the 16-bit PRBS through the whole macro at the typical corner and plot the emitter current and its packets (doc/prbs_tt.png):
+
+    make prbs-plot
+
+Run the tests, then `signoff run` on every configuration in signoff/, and print the open items:
+
+    make test
+
+`.ci/run` installs the Python packages in requirements.txt and calls `make test`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this design flow, on the PATH. It judges every row of the specification from the project's own benches at the locked corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints.
+
+The benches run in ngspice 45 with the SKY130 models under `$PDK_ROOT` (sky130A). The encoder runs inside ngspice through d_cosim, built by `ngspice vlnggen` with Verilator. Measurements are Python with numpy, tested with pytest. Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD serve the layout, the logic benches and the flow, which are not built yet.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, and goose_tx.spice, the top netlist |
+| bench/ | ngspice decks, the emitter bench model and the encoder's d_cosim include |
+| measure/ | Python measurements that the benches call after each run |
+| rtl/, tb/ | the encoder and its d_cosim wrapper |
+| tests/ | pytest tests of the measurements and the emitter model, with their inputs in tests/cases/ |
+| signoff/ | the configuration, the locked limits and the open items |
+| doc/ | datasheet, design review, design notes and plots |
