@@ -7,15 +7,15 @@ vvbias vbias vss {vbias}
 * enable, a 5 v node
 rok vdd ok 1k
 
-* input buffers on vddl
-rin in_source in 50
-rrst rst_source rst 50
-xbufin in vss vss vddl vddl in_buffered sky130_fd_sc_hd__buf_2
-xbufrst rst vss vss vddl vddl rst_buffered sky130_fd_sc_hd__buf_2
+* input buffers on vddl, driving the macro pins in and rst
+rin in_source in_drive 50
+rrst rst_source rst_drive 50
+xbufin in_drive vss vss vddl vddl in sky130_fd_sc_hd__buf_2
+xbufrst rst_drive vss vss vddl vddl rst sky130_fd_sc_hd__buf_2
 
 * level shifters and driver
-xshiftin in_buffered fire fire_n vddl vdd vss goose_level_shifter
-xshiftrst rst_buffered hold hold_n vddl vdd vss goose_level_shifter
+xshiftin in fire fire_n vddl vdd vss goose_level_shifter
+xshiftrst rst hold hold_n vddl vdd vss goose_level_shifter
 xdriver fire hold ok anode vdd vss goose_driver
 
 * emitter

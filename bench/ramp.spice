@@ -26,8 +26,8 @@ xled anode vbias amled
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(ready) v(xdut.xdriver.tgn) i(vvbias)
+save v(vdd) v(ready) v(xdut.ok) v(xdut.xdriver.tgn) i(vvbias)
 tran 100p 12u
-wrdata ramp.dat v(vdd) v(ready) v(xdut.xdriver.tgn) i(vvbias)
+wrdata ramp.dat v(vdd) v(ready) v(xdut.ok) v(xdut.xdriver.tgn) i(vvbias)
 .endc
 .end

@@ -1,7 +1,7 @@
 """wake_us: from each release of pd to ready, provided the first pulse after it lands inside the charge window."""
 
-from waveform import MeasureError, crossings, environment, main, read, run_dir
-from packets import CHARGE_WINDOW, charge, windows
+from waveform import MeasureError, crossings, environment, main, pulses, read, run_dir
+from packets import CHARGE_WINDOW, charge
 
 
 def measure(path, vddl):
@@ -9,7 +9,8 @@ def measure(path, vddl):
     time = wave["time"]
     releases = crossings(time, wave["pd"], vddl / 2, "fall")
     readies = crossings(time, wave["ready"], vddl / 2, "rise")
-    fired = windows(time, wave["in"], vddl)
+    # the encoder keeps firing, so a window still open at the end of the run is dropped
+    fired = [window for window in pulses(time, wave["in"], vddl / 2) if window[1] < time[-1]]
     if len(releases) == 0:
         raise MeasureError("pd is never released")
     figures = []

@@ -1,7 +1,7 @@
 .subckt goose_ctrl bod_ok pd_h ok ready vddl vdd vss
 
 * vddl sense, low while vddl is present
-* the pull-up sees only vdd - vddl on its gates, and five 20 um devices in series keep
+* the pull-up sees only vdd - vddl on its gates, and five 20 um long devices in series keep
 * it near 20 nA until vddl collapses
 XMPS1 pullup pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPS2 weak1 vddl pullup vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -25,6 +25,14 @@ def test_wake_from_each_release(wave_file):
     assert wakes == pytest.approx([3.1 - 1.0, 6.0 - 4.025], abs=0.002)
 
 
+def test_wake_drops_a_window_cut_by_the_end_of_the_run(wave_file):
+    time = grid(8.1e-6)
+    pd, ready, pin, current = wake_wave(time)
+    pin = pin + square(time, [(8.08e-6, 8.2e-6)], VDDL)
+    figures = wake.measure(wave_file("wake.dat", time, pd, ready, pin, current), VDDL)
+    assert len([name for name, _ in figures if name == "wake_us"]) == 2
+
+
 def test_wake_refuses_a_first_pulse_outside_the_charge_window(wave_file):
     time = grid(8.1e-6)
     with pytest.raises(Exception, match="carries"):
@@ -39,31 +47,41 @@ def test_wake_needs_ready_to_fall_on_a_short_power_down(wave_file):
         wake.measure(wave_file("wake.dat", time, pd, ready, pin, current), VDDL)
 
 
-def ramp_wave(time, ready_at, tg_blip=None, current_blip=None):
+def ramp_wave(time, ok_at, ready_delay=2e-9, tg_blip=None, current_blip=None):
     vdd = np.clip(time / 10e-6, 0, 1) * 3.3
-    ready = square(time, [(ready_at, time[-1] + 1)], VDDL)
+    ok = np.where(time >= ok_at, vdd, 0.0)
+    ready = square(time, [(ok_at + ready_delay, time[-1] + 1)], VDDL)
     tg = np.zeros_like(time) if tg_blip is None else square(time, [tg_blip], 3.3)
     emitter = np.zeros_like(time) if current_blip is None else -square(time, [current_blip], 50e-6)
-    return vdd, ready, tg, emitter
+    return vdd, ready, ok, tg, emitter
+
+
+def early(wave_file, time, wave):
+    return dict(ramp.measure(wave_file("r.dat", time, *wave), VDDL))["early_events"]
 
 
 def test_ramp_clean_and_each_kind_of_early_event(wave_file):
     time = np.linspace(0, 12e-6, 24001)
-    assert dict(ramp.measure(wave_file("r.dat", time, *ramp_wave(time, 8.9e-6)), VDDL))["early_events"] == 0
-    # ready at 2.31 V is early, at 2.94 V it is not
-    assert dict(ramp.measure(wave_file("r.dat", time, *ramp_wave(time, 7.0e-6)), VDDL))["early_events"] == 1
-    late_tg = ramp_wave(time, 8.9e-6, tg_blip=(9.5e-6, 9.6e-6))
-    assert dict(ramp.measure(wave_file("r.dat", time, *late_tg), VDDL))["early_events"] == 0
-    early_tg = ramp_wave(time, 8.9e-6, tg_blip=(5.0e-6, 5.1e-6))
-    assert dict(ramp.measure(wave_file("r.dat", time, *early_tg), VDDL))["early_events"] == 1
-    early_current = ramp_wave(time, 8.9e-6, current_blip=(5.0e-6, 5.1e-6))
-    assert dict(ramp.measure(wave_file("r.dat", time, *early_current), VDDL))["early_events"] == 1
+    assert early(wave_file, time, ramp_wave(time, 8.9e-6)) == 0
+    # a decision at 2.31 V is early, at 2.94 V it is not
+    assert early(wave_file, time, ramp_wave(time, 7.0e-6)) == 2
+    assert early(wave_file, time, ramp_wave(time, 8.9e-6, tg_blip=(9.5e-6, 9.6e-6))) == 0
+    assert early(wave_file, time, ramp_wave(time, 8.9e-6, tg_blip=(5.0e-6, 5.1e-6))) == 1
+    assert early(wave_file, time, ramp_wave(time, 8.9e-6, current_blip=(5.0e-6, 5.1e-6))) == 1
+
+
+def test_ramp_current_after_the_decision_but_before_ready_is_not_early(wave_file):
+    time = np.linspace(0, 12e-6, 120001)
+    wave = ramp_wave(time, 8.9e-6, ready_delay=50e-9, current_blip=(8.92e-6, 9.5e-6))
+    assert early(wave_file, time, wave) == 0
+    wave = ramp_wave(time, 8.9e-6, ready_delay=50e-9, current_blip=(8.85e-6, 9.5e-6))
+    assert early(wave_file, time, wave) == 1
 
 
 def test_ramp_refuses_a_supply_that_never_rises(wave_file):
     time = np.linspace(0, 12e-6, 1201)
     with pytest.raises(Exception, match="reaches only"):
-        ramp.measure(wave_file("r.dat", time, *[np.zeros_like(time)] * 4), VDDL)
+        ramp.measure(wave_file("r.dat", time, *[np.zeros_like(time)] * 5), VDDL)
 
 
 def dip_wave(time, late=False, recover=True):
