@@ -106,9 +106,11 @@ Ramp decision taken from ready
    At ss_cold the ramp bench counted emitter forward current (VBIAS grounded) that began 0.1 ns before
    ready crossed half of vddl, with vdd already at 3.0 V. ok, the brown-out decision inside the macro,
    turns the reset PMOS on one gate delay ahead of the ready output stage, so that current follows the
-   decision and is not early. The measurement now takes the rising trip from ok at or above 2.80 V, the
-   lowest falling trip that the specification allows, and still counts every rise of ok or ready below
-   2.80 V as early.
+   decision and is not early. Taking the decision from ok at half of vdd still left the current 50 ps
+   ahead, because the reset gate responds to ok well below half of vdd. The measurement now takes the
+   rising trip from ok passing 0.9 V, where the 5 V gates start to respond, with vdd at or above
+   2.80 V, the lowest falling trip that the specification allows. Every rise of ok or ready below
+   2.80 V counts as early, so a lower ok threshold only makes that side stricter.
 
 Open in window at the end of the wake run
    The encoder keeps firing to the end of the wake run, so at ss_cold the run ended inside an in window

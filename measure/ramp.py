@@ -9,12 +9,12 @@ from packets import QUENCH_CURRENT
 
 # the lowest falling trip that the specification allows, so an ok or ready below it is early
 TRIP_FLOOR = 2.80
-# below this the 5 V switches cannot conduct, so their gates are not judged
+# the 5 V gates start to respond here: a switch gate below it is open, and ok above it has decided
 GATE_FLOOR = 0.9
 
 
 def measure(path, vddl):
-    """The rising trip is where the brown-out decision ok first rises with vdd at or above TRIP_FLOOR.
+    """The rising trip is where the brown-out decision ok first passes GATE_FLOOR with vdd at or above TRIP_FLOOR.
 
     Switch closures and emitter current count as early before that instant, and every rise of ok or
     ready below TRIP_FLOOR counts too.
@@ -24,7 +24,7 @@ def measure(path, vddl):
     if vdd.max() < TRIP_FLOOR + 0.1:
         raise MeasureError(f"vdd reaches only {vdd.max():.3f} V")
     half = np.maximum(vdd / 2, GATE_FLOOR)
-    oks = [start for start, _ in pulses(time, wave["ok"] - half, 0.0)]
+    oks = [start for start, _ in pulses(time, wave["ok"], GATE_FLOOR)]
     readies = [start for start, _ in pulses(time, wave["ready"], vddl / 2)]
     early = [edge for edge in oks + readies if np.interp(edge, time, vdd) < TRIP_FLOOR]
     good = [edge for edge in oks if np.interp(edge, time, vdd) >= TRIP_FLOOR]

@@ -78,6 +78,13 @@ def test_ramp_current_after_the_decision_but_before_ready_is_not_early(wave_file
     assert early(wave_file, time, wave) == 1
 
 
+def test_ramp_ok_drifting_up_below_the_trip_is_early(wave_file):
+    time = np.linspace(0, 12e-6, 24001)
+    vdd, ready, ok, tg, emitter = ramp_wave(time, 8.9e-6)
+    ok = np.where((time > 5e-6) & (time < 6e-6), 1.0, ok)
+    assert early(wave_file, time, (vdd, ready, ok, tg, emitter)) == 1
+
+
 def test_ramp_refuses_a_supply_that_never_rises(wave_file):
     time = np.linspace(0, 12e-6, 1201)
     with pytest.raises(Exception, match="reaches only"):
