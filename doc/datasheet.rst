@@ -98,46 +98,60 @@ the pin.
 Characteristics
 ---------------
 
-The figures are simulated on the schematic at the typical corner (tt, vdd 3.3 V, vddl 1.8 V, 25 C,
-VBIAS 8.0 V), each by ``signoff sim signoff/goose.toml BENCH --corner tt`` on the bench named. No layout
-is drawn yet, so no figure is extracted.
+The figures are simulated on the schematic of every block by ``signoff run signoff/goose.toml``, at
+the three locked corners with VBIAS at 8.0 V. No layout is drawn yet, so no figure is extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Bench
-     - Typical
+     - tt
+     - ss_cold
+     - ff_hot
      - Limit
    * - Charge per bit
      - pulse
      - 3.72 pC
+     - 4.30 pC
+     - 3.18 pC
      - 3.0 to 4.4 pC
    * - Emitter current below 10 uA after in rises
      - pulse
-     - 18.7 ns
+     - 18.5 ns
+     - 22.1 ns
+     - 16.4 ns
      - 30 ns
-   * - Falling brown-out trip
+   * - Falling brown-out trip, 30 samples
      - bod
-     - 2.83 to 2.87 V over 30 samples
+     - 2.831 to 2.865 V
+     - 2.828 to 2.863 V
+     - 2.835 to 2.869 V
      - 2.80 to 2.95 V
-   * - Rising brown-out trip
-     - bod
-     - 2.90 to 2.93 V over 30 samples
-     -
    * - Power-down release to ready
      - wake
-     - 0.34 us
+     - 0.33 us
+     - 0.71 us
+     - 0.22 us
      - 5 us
    * - Enabled idle vdd current
      - idle
-     - 5.6 uA
+     - 5.4 uA
+     -
+     -
      - 15 uA
    * - Power-down current, vdd and vddl
      - pd
-     - 0.097 uA with VBIAS at 0 V
+     - 0.097 uA
+     - 0.081 uA
+     - 0.138 uA
      - 0.5 uA
    * - vdd energy per bit at 10 Mb/s
      - prbs
-     - 9.8 pJ
+     - 9.75 pJ
+     -
+     -
      - 8 pJ (stretch)
+
+The power-down current is largest with VBIAS at 0 V, where the anode keeper forward-biases the emitter
+with about 0.1 uA.

@@ -19,23 +19,27 @@ The charge is set by a self-quenched capacitive driver. A reset PMOS holds the e
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), each from `signoff sim signoff/goose.toml BENCH --corner tt` on the bench named. The rows of the specification and every corner are judged by `signoff run`, whose table lands in build/signoff/goose/spec/table.md.
+The figures below come from `signoff run signoff/goose.toml` as `.ci/run` calls it, on the schematic of every block (no layout is drawn yet), at the three locked corners: tt (3.3 V, 1.8 V, 25 C), ss_cold (3.0 V, 1.62 V, -40 C) and ff_hot (3.6 V, 1.98 V, 125 C), all with VBIAS at 8.0 V. The run writes the whole table to build/signoff/goose/spec/table.md.
 
-| Figure | Bench | tt, schematic | Specification |
+| Figure | Bench | Range over corners, schematic | Specification |
 |---|---|---|---|
-| Charge per bit, five pulses including a bit 1 then bit 0 pair | pulse | 3.72 to 3.73 pC | 3.0 to 4.4 pC |
-| Emitter current below 10 uA after in rises | pulse | 18.5 to 18.7 ns | at most 30 ns |
-| Falling brown-out trip, 30 mismatch samples | bod | 2.831 to 2.865 V | 2.80 to 2.95 V |
-| Rising brown-out trip, same samples | bod | 2.896 to 2.930 V | |
-| Power-down release to ready, long and two-clock power-down | wake | 0.325 and 0.336 us | at most 5 us |
-| Enabled idle vdd current | idle | 5.58 uA | at most 15 uA |
-| Power-down current, vdd and vddl, VBIAS at 0 V and 8.0 V | pd | 0.097 and 0.0003 uA | at most 0.5 uA |
-| Bias start-up to 90 % | startup | 0.118 us | at most 5 us |
-| 16-bit PRBS, bit errors | prbs | 0 | 0 |
-| vdd energy per bit | prbs | 9.80 pJ | at most 8 pJ (stretch, missed) |
-| Events before the rising trip on a 10 us ramp | ramp | 0 | 0 |
+| Charge per bit, five pulses including a bit 1 then bit 0 pair | pulse | 3.18 (ff_hot) to 4.30 pC (ss_cold) | 3.0 to 4.4 pC |
+| Emitter current below 10 uA after in rises | pulse | 16.2 to 22.1 ns (ss_cold) | at most 30 ns |
+| The same at VBIAS 7.5 and 8.5 V | pulse | 14.8 to 22.4 ns | at most 30 ns (own row) |
+| Falling brown-out trip, 30 mismatch samples a corner | bod | 2.828 to 2.869 V | 2.80 to 2.95 V |
+| Rising brown-out trip, mean + 3 sigma | bod | at most 2.941 V (tt) | at most 2.97 V (own row) |
+| Power-down release to ready, long and two-clock power-down | wake | 0.22 to 0.71 us (ss_cold) | at most 5 us |
+| Enabled idle vdd current | idle | 5.43 uA (tt) | at most 15 uA at tt |
+| Power-down current, vdd and vddl, VBIAS at 0 V or 8.0 V | pd | at most 0.138 uA (ff_hot, VBIAS at 0 V) | at most 0.5 uA |
+| Bias start-up to 90 % | startup | 0.115 to 0.126 us | at most 5 us |
+| 16-bit PRBS, bit errors | prbs | 0 at every corner | 0 |
+| vdd energy per bit | prbs | 9.75 pJ (tt) | at most 8 pJ (stretch, missed) |
+| Events before the rising trip on a 10 us ramp, VBIAS at 0 V | ramp | 0 | 0 |
+| The same with vref settling late and pd released after it | ramp_vref | 0 | 0 (own row) |
 | Errors around a dip of vdd to 2.6 V | dip | 0 | 0 |
-| Charge moving across vdd 3.0 to 3.6 V | vdd_sweep | 4.38 % | under 5 % (stretch) |
+| Charge moving across vdd 3.0 to 3.6 V | vdd_sweep | 3.91 to 4.94 % (ff_hot) | under 5 % (stretch) |
+
+The model, the encoder's own benches and flow, the layout and the planted faults are not built yet. They stand in signoff/pending with the figures not met, so the run ends SIGNOFF OPEN, not PASS.
 
 ## Use
 
