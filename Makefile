@@ -22,7 +22,7 @@ $(COSIM_DIR)/$(COSIM_TOP).so: $(COSIM_SOURCES)
 test: pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration, then the open items; a FAIL or ERROR verdict stops make
 signoff: all

@@ -1,4 +1,7 @@
-* goose_ppm_encoder in d_cosim (Verilator), built by `make cosim`
+* d_cosim lists vectors msb first and takes a swapped list without a message:
+* din = [clk rst_n ready valid], dout = [in rst take data]
+* the bench prbs source starts at s = 7'h7F and sends b = s[6] ^ s[5] on every
+* clock with take high, then s becomes {s[5:0], b}. a frame starts where take falls.
 
 .subckt goose_encoder_stim clk rst_n ready valid in rst take data vddl vss
 

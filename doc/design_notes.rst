@@ -61,7 +61,7 @@ Trip error from the bench ramp
 
 Comparator response slower than the plan's budget
    At 20 mV overdrive the comparator responds in 232 ns falling and 389 ns rising at tt (281 and 460 ns
-   at ss_cold) against 100 ns. The latch nodes swing about 1 V on about 0.3 uA of imbalance. Smaller
+   at ss_cold) against 100 ns, measured by a deck that is not kept in the project. The latch nodes swing about 1 V on about 0.3 uA of imbalance. Smaller
    loads, a 1.5 uA tail and a resized output stage brought it down from about 490 ns. Going further
    costs load matching or the 2.5 uA comparator budget, which is used up at ff_hot. No row gates the
    response, the dip row passes, and the miss stays on the list of open items.
@@ -81,8 +81,9 @@ Time step too small next to idle standard cells
    Decks with sky130_fd_sc_hd buffers on an otherwise idle vddl stopped with "timestep too small" at
    clock and d_cosim events. The idle cells draw about 17 pA, and right after a breakpoint Newton could
    not settle that current to the default 1 pA absolute tolerance. An ideal bridge output placed straight
-   on a gate stalled too. Each output bridge now drives its net through 100 ohm, and the encoder smoke
-   deck sets ``abstol=1e-10``.
+   on a gate stalled too. Each output bridge now drives its net through 100 ohm. A deck of the encoder
+   and idle buffers alone, with no macro, still needed ``abstol=1e-10``. The benches of the whole macro
+   run with the default tolerance.
 
 vlnggen with SystemVerilog sources
    vlnggen names its library after the first source ending in ``.v``, so with ``.sv`` sources it wrote a
@@ -91,7 +92,7 @@ vlnggen with SystemVerilog sources
 
 Redirects in a control block
    ``>`` and ``<`` inside a ``.control`` block were taken as file redirects and created stray files.
-   The smoke deck uses ``gt`` and ``lt``.
+   Control blocks use ``gt`` and ``lt``.
 
 Measurements
 ------------

@@ -69,4 +69,4 @@ The benches run in ngspice 45 with the SKY130 models under `$PDK_ROOT` (sky130A)
 | rtl/, tb/ | the encoder and its d_cosim wrapper |
 | tests/ | pytest tests of the measurements and the emitter model, with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | datasheet, design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, and prbs_tt.png, which `make prbs-plot` writes |
