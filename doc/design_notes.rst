@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the design was built, with its cause and the fix that is in the tree.
-Figures are from the schematic unless an entry says otherwise.
+Every figure is from the schematic. Where an entry names no bench, the figure was measured on the
+circuit of the pulse or bod bench by a deck that is not kept in the project.
 
 Driver
 ------

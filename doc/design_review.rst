@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, and then fixed. A second
 reading of the plan against the specification added S1 to S3. Each finding below names the test or
-run that covers it, and whether that has run in the current tree.
+run that covers it, and whether that has run in the current tree. Figures are from the schematic, from
+``signoff run signoff/goose.toml`` as ``.ci/run`` calls it, except the VBIAS 7.5 V quench of S1, which
+comes from ``signoff sim signoff/goose.toml pulse --corner ss_cold --at vbias=7.5,8.5``.
 
 Findings
 --------
