@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from waveform import MeasureError, crossings, environment, main, pulses, read, run_dir
+from waveform import MeasureError, environment, main, pulses, read, run_dir
 from packets import QUENCH_CURRENT
 
 # the lowest falling trip that the specification allows, so an ok or ready below it is early
