@@ -4,9 +4,9 @@ COSIM_SOURCES := tb/goose_encoder_cosim.sv rtl/goose_ppm_encoder.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all cosim test pytest signoff prbs-plot emitter-iv clean
+.PHONY: all cosim layout layout-plot test pytest signoff prbs-plot emitter-iv crossed-corners clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_DIR)/$(COSIM_TOP).so
 
@@ -18,6 +18,13 @@ $(COSIM_DIR)/$(COSIM_TOP).so: $(COSIM_SOURCES)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module $(COSIM_TOP) $(addprefix $(CURDIR)/,$(COSIM_SOURCES))
 	mv $(COSIM_DIR)/.so $@
+
+# the driver core, drawn by a klayout.db script in about a second, so it is always redrawn
+layout:
+	klayout -zz -r layout/goose_driver.py
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 test: pytest signoff
 
@@ -39,6 +46,10 @@ signoff: all
 prbs-plot: all
 	signoff sim signoff/goose.toml prbs --corner tt --out build/prbs_tt
 	$(PYTHON) measure/plot_prbs.py build/prbs_tt/spec/prbs/tt/prbs.dat doc/prbs_tt.png
+
+# crossed corners, outside CI: about 45 minutes on two cores
+crossed-corners: all
+	signoff run corners/crossed.toml -j 2 --out build/crossed
 
 emitter-iv:
 	cd bench && ngspice -b amled_iv.spice | grep -E '^i'

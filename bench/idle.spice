@@ -11,10 +11,11 @@ vvbias vbias 0 {vbias}
 vvref vref_src 0 1.2
 rvref vref_src vref 10k
 
-* pins held low by the chip's own logic
+* pins as the encoder leaves them between bursts: in and pd low, rst high
 vlow low_src 0 0
+vhigh high_src 0 {vddl}
 xbuf_in low_src 0 0 logic logic in sky130_fd_sc_hd__buf_2
-xbuf_rst low_src 0 0 logic logic rst sky130_fd_sc_hd__buf_2
+xbuf_rst high_src 0 0 logic logic rst sky130_fd_sc_hd__buf_2
 xbuf_pd low_src 0 0 logic logic pd sky130_fd_sc_hd__buf_2
 cready ready 0 20f
 

@@ -14,8 +14,8 @@ xbufin in_drive vss vss vddl vddl in sky130_fd_sc_hd__buf_2
 xbufrst rst_drive vss vss vddl vddl rst sky130_fd_sc_hd__buf_2
 
 * level shifters and driver
-xshiftin in fire fire_n vddl vdd vss goose_level_shifter
-xshiftrst rst hold hold_n vddl vdd vss goose_level_shifter
+xshiftin in fire fire_n vdd vdd vddl vdd vss goose_level_shifter
+xshiftrst rst hold hold_n vdd vdd vddl vdd vss goose_level_shifter
 xdriver fire hold ok anode vdd vss goose_driver
 
 * emitter

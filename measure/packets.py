@@ -94,3 +94,15 @@ def prbs7(count):
         state = ((state << 1) | bit) & 0x7F
         bits.append(bit)
     return bits
+
+
+def unframed(found, starts, stop):
+    """Packets centred before stop that lie in no frame of starts."""
+    return [p for p in found if p.centre < stop and not any(start <= p.centre < start + BIT for start in starts)]
+
+
+def frame_packets(found, start, bit):
+    """(packets in the half of bit, packets in the other half) of the frame that starts at start."""
+    first = [p for p in found if start <= p.centre < start + HALF]
+    second = [p for p in found if start + HALF <= p.centre < start + BIT]
+    return (second, first) if bit else (first, second)

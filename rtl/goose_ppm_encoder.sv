@@ -11,9 +11,9 @@ module goose_ppm_encoder (
 
   // ready synchroniser
   // ready low clears both stages at once, and ready high is passed through
-  // them. the synchronised ready clears every frame register asynchronously,
-  // so in and rst drop as soon as the macro withdraws ready, while every
-  // release is timed by clk.
+  // them. the synchronised ready resets every frame register asynchronously,
+  // so in drops and rst rises as soon as the macro withdraws ready, while
+  // every release is timed by clk.
   logic ready_clear_n;
   logic ready_meta;
   logic ready_sync;
@@ -30,15 +30,21 @@ module goose_ppm_encoder (
     end
   end
 
+  localparam logic [2:0] QUIET_CLOCKS = 3'd5;
+
   // frame state
   logic       busy;
   logic [2:0] phase;
   logic       bit_value;
+  logic [2:0] quiet;
+  logic       idle;
 
   logic       busy_next;
   logic [2:0] phase_next;
   logic       bit_next;
   logic       take_next;
+  logic [2:0] quiet_next;
+  logic       idle_next;
 
   always_comb begin
     busy_next  = busy;
@@ -57,6 +63,16 @@ module goose_ppm_encoder (
     // the next bit is taken in the last clock of a frame, so frames follow
     // each other without a gap while valid stays high
     take_next = valid && !take && (!busy || phase == 3'd6);
+
+    // burst edges
+    // a burst opens with the clock that takes its first bit and closes
+    // QUIET_CLOCKS clocks after its last frame. with rst released on the
+    // falling edge after that, the anode is reset for half a bit and a half
+    // clock before the keeper alone holds it.
+    if (take_next || busy_next) quiet_next = 3'd0;
+    else if (quiet == QUIET_CLOCKS) quiet_next = quiet;
+    else quiet_next = quiet + 3'd1;
+    idle_next = quiet_next == QUIET_CLOCKS;
   end
 
   // pulse windows
@@ -93,26 +109,42 @@ module goose_ppm_encoder (
     end
   end
 
+  // rst high between bursts
+  // also before ready and through reset, because VBIAS may still be absent
+  // then, and the reset pmos would drive the emitter forward
+  always_ff @(posedge clk or negedge ready_sync) begin
+    if (!ready_sync) begin
+      quiet <= QUIET_CLOCKS;
+      idle  <= 1'b1;
+    end else begin
+      quiet <= quiet_next;
+      idle  <= idle_next;
+    end
+  end
+
   // rst release half a clock into the window
   // each window is copied on the falling edge, and rst is the window gated
   // by its copy. rst therefore rises on a falling edge and falls with the
   // window on a rising edge. the two inputs of each gate change on opposite
   // clock edges, so rst cannot glitch, and windows in adjacent halves (1 then
   // 0) have separate copies, so rst still drops for half a clock between
-  // them.
+  // them. the idle term is gated the same way.
   logic armed_first;
   logic armed_second;
+  logic armed_idle;
 
   always_ff @(negedge clk or negedge ready_sync) begin
     if (!ready_sync) begin
       armed_first  <= 1'b0;
       armed_second <= 1'b0;
+      armed_idle   <= 1'b1;
     end else begin
       armed_first  <= window_first;
       armed_second <= window_second;
+      armed_idle   <= idle;
     end
   end
 
-  assign rst = (window_first && armed_first) || (window_second && armed_second);
+  assign rst = (window_first && armed_first) || (window_second && armed_second) || (idle && armed_idle);
 
 endmodule

@@ -21,6 +21,11 @@ XR2 d2 d1 vss sky130_fd_pr__res_high_po_0p35 l=160
 XR1 d1 vss vss sky130_fd_pr__res_high_po_0p35 l=160
 XMNT tap pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* divider compensation, 200 and 280 fF in the 7 to 5 ratio of the resistors
+* the tap follows a vdd step at once instead of over the divider's 50 ns time constant
+XCT1 top tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCT2 tap vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+
 * bias input and tail, 1.5 times ib
 XMPB ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPT tail ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -32,19 +37,27 @@ XMPBD ib pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 
 XRF1 vref vref1 vss sky130_fd_pr__res_high_po_0p35 l=160
 XRF2 vref1 vref2 vss sky130_fd_pr__res_high_po_0p35 l=160
 XRF3 vref2 vref_filtered vss sky130_fd_pr__res_high_po_0p35 l=160
+* 480 fF, the tap's two capacitors together, so that the step stays common-mode
+XCR vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * input pair, wells on the tail
 * 32 um2 each for offset, since 1 mV at the input is 2.4 mV of trip
-XM1 left tap tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2 right vref_filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1 pair_left tap tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 pair_right vref_filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* cascodes, gates on the divider at a quarter of vdd
+* they keep the latch swing off the pair's drains, whose Miller charge on the 460 kohm tap
+* took away half of a 20 mV overdrive. a W/L of 8, as in the pair, keeps them in weak inversion.
+XMC1 left d3 pair_left tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 right d3 pair_right tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loads, diodes and cross-coupled pair
-* the 1.29 width ratio sets the hysteresis. Minimum width and l of 6 run them in strong
+* the 1.24 width ratio sets the hysteresis. Minimum width and l of 6 run them in strong
 * inversion, where a threshold mismatch moves the current ratio least for the area.
 XM3 left left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM4 right right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM5 left right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.54 l=6 ad=0.16 as=0.16 pd=1.66 ps=1.66
-XM6 right left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.54 l=6 ad=0.16 as=0.16 pd=1.66 ps=1.66
+XM5 left right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.52 l=6 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XM6 right left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.52 l=6 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMNR right pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output stage
@@ -52,8 +65,8 @@ XMNR right pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 
 * stronger copy of the left-hand one, so it stays low whenever the pair carries no current
 * xm9 is long to keep its branch near 0.3 uA, and xm11 gains that back 16 times
 XM9 mirror right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM10 mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.14 as=0.14 pd=1.58 ps=1.58
-XM11 sense mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM10 mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM11 sense mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.02 ps=14.02
 XM8 sense left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPM mirror pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNS sense pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -84,6 +97,8 @@ C3 tail vss 5f
 C4 left vss 3f
 * estimated wire load
 C5 right vss 3f
+* estimated wire load
+C10 d3 vss 3f
 * estimated wire load
 C6 sense vss 3f
 * estimated wire load

@@ -105,22 +105,11 @@ XMTD anode compensate anode vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=
 XMCLR sw clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=3.0 ps=12.0
 
 * quench capacitor
-* four matched units of 0.4875 pF, so that with the switch-side parasitics the total is 2.00 pF
-XCQ1 sw vss sky130_fd_pr__cap_mim_m3_1 w=15.46 l=15.46
-XCQ2 sw vss sky130_fd_pr__cap_mim_m3_1 w=15.46 l=15.46
-XCQ3 sw vss sky130_fd_pr__cap_mim_m3_1 w=15.46 l=15.46
-XCQ4 sw vss sky130_fd_pr__cap_mim_m3_1 w=15.46 l=15.46
+* four matched units of 0.468 pF at tt, drawn as a 2 by 2 array. the unit is centred on the
+* extracted layout, so that ss at 125 c and ff at -40 c keep equal margins to the charge window.
+XCQ1 sw vss sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+XCQ2 sw vss sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+XCQ3 sw vss sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+XCQ4 sw vss sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
 
-* estimated wire load
-cwanode anode vss 90f
-* estimated wire load
-cwsw sw vss 10f
-* estimated wire load
-cwtgn tgn vss 5f
-* estimated wire load
-cwtgp tgp vss 5f
-* estimated wire load
-cwclear clear vss 3f
-* estimated wire load
-cwreset reset_n vss 2f
 .ends goose_driver

@@ -7,9 +7,10 @@
 .subckt goose_tx in rst pd ready vref anode vdd vddl vss
 
 * level shifters
-xshift_in in fire fire_n vddl vdd vss goose_level_shifter
-xshift_rst rst hold hold_n vddl vdd vss goose_level_shifter
-xshift_pd pd pd_h pd_hn vddl vdd vss goose_level_shifter
+* while ok is low, fire is forced low and hold high, so the driver restarts from a known state
+xshift_in in fire fire_n ok vdd vddl vdd vss goose_level_shifter
+xshift_rst rst hold hold_n vdd ok vddl vdd vss goose_level_shifter
+xshift_pd pd pd_h pd_hn vdd vdd vddl vdd vss goose_level_shifter
 
 * bias and brown-out
 xbias pd_h ib vdd vss goose_bias

@@ -91,23 +91,110 @@ def test_ramp_refuses_a_supply_that_never_rises(wave_file):
         ramp.measure(wave_file("r.dat", time, *[np.zeros_like(time)] * 5), VDDL)
 
 
-def dip_wave(time, late=False, recover=True):
-    first = 200e-9
-    bits = prbs7(30)
-    take, current = burst(time, bits, first, VDDL)
-    dip_at, back_at = 1.0e-6, 2.05e-6
-    vdd = np.interp(time, [0, dip_at - 0.1e-6, dip_at + 0.1e-6, 1.7e-6, 1.9e-6, 10], [3.3, 3.3, 2.6, 2.6, 3.3, 3.3])
-    # frames whose packets fall between the dip and recovery are cut away, as the encoder drops them
-    cut = (time > dip_at + 50e-9) & ((time < back_at) | (not recover))
+def test_ramp_trip_is_vdd_where_ok_first_decides(wave_file):
+    time = np.linspace(0, 12e-6, 24001)
+    trip = dict(ramp.measure(wave_file("r.dat", time, *ramp_wave(time, 8.9e-6)), VDDL))["trip_vdd_v"]
+    assert trip == pytest.approx(0.89 * 3.3, abs=0.003)
+
+
+def test_ramp_trip_is_the_first_of_two_decisions(wave_file):
+    time = np.linspace(0, 12e-6, 24001)
+    vdd, ready, ok, tg, emitter = ramp_wave(time, 8.9e-6)
+    dropped = np.where((time > 9.2e-6) & (time < 9.6e-6), 0.0, ok)
+    trip = dict(ramp.measure(wave_file("r.dat", time, vdd, ready, dropped, tg, emitter), VDDL))["trip_vdd_v"]
+    assert trip == pytest.approx(0.89 * 3.3, abs=0.003)
+    late = np.where(time < 9.6e-6, 0.0, ok)
+    trip = dict(ramp.measure(wave_file("r.dat", time, vdd, ready, late, tg, emitter), VDDL))["trip_vdd_v"]
+    assert trip == pytest.approx(0.96 * 3.3, abs=0.003)
+
+
+def test_ramp_that_never_decides_fails(wave_file):
+    time = np.linspace(0, 12e-6, 24001)
+    vdd, ready, ok, tg, emitter = ramp_wave(time, 8.9e-6)
+    with pytest.raises(ramp.MeasureError, match="never rose"):
+        ramp.measure(wave_file("r.dat", time, vdd, np.zeros_like(time), np.zeros_like(time), tg, emitter), VDDL)
+    # an ok that rose early and fell back has not decided either
+    blip = np.where((time > 5e-6) & (time < 6e-6), 1.0, 0.0)
+    with pytest.raises(ramp.MeasureError, match="never rose"):
+        ramp.measure(wave_file("r.dat", time, vdd, ready, blip, tg, emitter), VDDL)
+
+
+def test_ramp_refuses_a_missing_column(wave_file):
+    time = np.linspace(0, 12e-6, 1201)
+    vdd, ready, ok, tg, emitter = ramp_wave(time, 8.9e-6)
+    with pytest.raises(ramp.MeasureError, match="columns"):
+        ramp.measure(wave_file("r.dat", time, vdd, ready, ok, tg), VDDL)
+
+
+FIRST_FRAME = 500e-9
+DIP_START = 1.0e-6
+
+
+def dip_wave(time, trip=2.85, fall=0.2e-6, stop_after=50e-9, late=None, recover=True):
+    """A sweep that finds the trip ahead of the burst, then a dip from 3.3 to 2.6 V that stops emission stop_after the trip."""
+    take, current = burst(time, prbs7(40), FIRST_FRAME, VDDL)
+    bottom = DIP_START + fall
+    vdd = np.interp(time, [0, 20e-9, 220e-9, 260e-9, DIP_START, bottom, bottom + 0.5e-6, bottom + 0.7e-6, 1],
+                    [3.3, 2.96, 2.76, 3.3, 3.3, 2.6, 2.6, 3.3, 3.3])
+    swept = 20e-9 + (2.96 - trip) / 0.2 * 200e-9
+    crossed = DIP_START + (3.3 - trip - dip.SWEEP_LAG) / 0.7 * fall
+    back = bottom + 1.1e-6
+    # frames whose packets fall between the stop and recovery are cut away, as the encoder drops them
+    cut = (time > crossed + stop_after) & ((time < back) | (not recover))
     current = np.where(cut, 0.0, current)
-    if late:
-        current = current + packet(time, 1.5e-6, 1.4e-3, 2.7e-9, 1.53e-6)
-    ready = square(time, [(0, 0.98e-6)] + [(back_at, time[-1] + 1)] * recover, VDDL)
+    if late is not None:
+        current = current + packet(time, late, 1.4e-3, 2.7e-9, late + 30e-9)
+    ready = square(time, [(0, swept), (280e-9, crossed + stop_after)] + [(back, time[-1] + 1)] * recover, VDDL)
     return vdd, take, ready, current
 
 
+def onsets(start, stop):
+    """Packet onsets of the synthetic burst that lie between start and stop."""
+    found = [FIRST_FRAME + k * 100e-9 + bit * 50e-9 + 15e-9 for k, bit in enumerate(prbs7(40))]
+    return len([onset for onset in found if start < onset < stop])
+
+
+def dip_errors(wave_file, time, wave):
+    return dict(dip.measure(wave_file("d.dat", time, *wave), VDDL))
+
+
 def test_dip_clean_late_and_unrecovered(wave_file):
-    time = grid(3.3e-6)
-    assert dict(dip.measure(wave_file("d.dat", time, *dip_wave(time)), VDDL))["errors"] == 0
-    assert dict(dip.measure(wave_file("d.dat", time, *dip_wave(time, late=True)), VDDL))["errors"] == 1
-    assert dict(dip.measure(wave_file("d.dat", time, *dip_wave(time, recover=False)), VDDL))["errors"] == dip.RECOVERED_BITS
+    time = grid(4.0e-6)
+    assert dip_errors(wave_file, time, dip_wave(time))["errors"] == 0
+    assert dip_errors(wave_file, time, dip_wave(time, late=1.5e-6))["errors"] == 1
+    assert dip_errors(wave_file, time, dip_wave(time, recover=False))["errors"] == dip.RECOVERED_BITS
+
+
+def test_dip_trip_level_comes_from_the_sweep(wave_file):
+    time = grid(4.0e-6)
+    assert dip_errors(wave_file, time, dip_wave(time, trip=2.90))["trip_level_v"] == pytest.approx(2.902, abs=0.001)
+    assert dip_errors(wave_file, time, dip_wave(time, trip=2.82))["trip_level_v"] == pytest.approx(2.822, abs=0.001)
+
+
+def test_dip_allows_two_bits_after_the_trip_and_no_more(wave_file):
+    time = grid(6.0e-6)
+    assert dip_errors(wave_file, time, dip_wave(time, fall=2e-6, stop_after=190e-9))["errors"] == 0
+    crossed = DIP_START + (3.3 - 2.85 - dip.SWEEP_LAG) / 0.7 * 2e-6
+    figures = dip_errors(wave_file, time, dip_wave(time, fall=2e-6, stop_after=450e-9))
+    assert figures["late_packets"] == onsets(crossed + 200e-9, crossed + 450e-9) >= 2
+
+
+def test_dip_judges_a_slow_dip_from_its_own_trip(wave_file):
+    time = grid(6.0e-6)
+    # emission stops 150 ns after vdd passes 2.85 V: in time for a trip of 2.82 V, 2.7 bits late for 2.92 V
+    crossed = DIP_START + (3.3 - 2.85 - dip.SWEEP_LAG) / 0.7 * 2e-6
+    for trip in (2.82, 2.92):
+        shift = (crossed - DIP_START) - (3.3 - trip - dip.SWEEP_LAG) / 0.7 * 2e-6
+        wave = dip_wave(time, trip=trip, fall=2e-6, stop_after=150e-9 + shift)
+        late = dip_errors(wave_file, time, wave)["late_packets"]
+        assert (late > 0) == (trip == 2.92)
+
+
+def test_dip_refuses_a_sweep_without_a_trip_and_a_missing_column(wave_file):
+    time = grid(4.0e-6)
+    vdd, take, ready, current = dip_wave(time)
+    held = np.where(time < FIRST_FRAME, VDDL, ready)
+    with pytest.raises(dip.MeasureError, match="sweep"):
+        dip.measure(wave_file("d.dat", time, vdd, take, held, current), VDDL)
+    with pytest.raises(dip.MeasureError, match="columns"):
+        dip.measure(wave_file("d.dat", time, vdd, take, ready), VDDL)

@@ -1,0 +1,30 @@
+goose_tx with vddl lost in mid-burst for 1 us and returning over 5 us
+.include ../spice/goose_tx.spice
+.include amled.spice
+.include encoder.spice
+.include encoder_run.spice
+
+.param vdd=3.3 vddl=1.8 vbias=8.0
+
+* vddl and the pin buffers' supply fall together in 50 ns at 1 us
+vvdd vdd 0 {vdd}
+vvddl vddl 0 pwl(0 {vddl} 1u {vddl} 1.05u 0 2.05u 0 7.05u {vddl})
+vlogic logic 0 pwl(0 {vddl} 1u {vddl} 1.05u 0 2.05u 0 7.05u {vddl})
+vvbias vbias 0 {vbias}
+vvref vref_src 0 1.2
+rvref vref_src vref 10k
+
+vlow low_src 0 0
+xbuf_pd low_src 0 0 logic logic pd sky130_fd_sc_hd__buf_2
+
+xdut in rst pd ready vref anode vdd vddl 0 goose_tx
+xled anode vbias amled
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vddl) v(ready) v(take) i(v.xled.vaval)
+tran 50p 7.4u
+wrdata vddl_loss.dat v(vddl) v(ready) v(take) i(v.xled.vaval)
+.endc
+.end

@@ -1,0 +1,382 @@
+import os
+
+import klayout.db as db
+
+OUT = "build/layout/goose_driver.gds"
+
+# quench capacitor unit, the same as the schematic's
+UNIT = 15150
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "hvi": (75, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+
+# drawing rules in nm, from the kit's 5 v rules with a little margin
+SD = 340            # contacted source or drain, 85 from gate and diffusion edge to the contact
+CUT = 380           # contact pitch along a finger; mcon needs 190 of space
+GATE_END = 150      # poly past the diffusion on the far side
+PAD = 630           # poly past the diffusion on the pin side, holding the gate contact
+STRIP_GAP = 400
+TAP_GAP = 400       # 5 v diffusion to the opposite tap
+TRACK = 440
+TRUNK = 700
+
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("goose_driver")
+
+
+def rect(layer, x1, y1, x2, y2, table=LAYERS):
+    cell.shapes(layout.layer(*table[layer])).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def label(layer, text, x1, y1, x2, y2):
+    rect(layer, x1, y1, x2, y2, PIN)
+    cell.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
+
+
+def cuts(width):
+    """Centres of the contacts along a finger of this width, from its base edge."""
+    count = max(1, (width - 370) // CUT + 1)
+    first = (width - (count - 1) * CUT) // 2
+    first -= first % 5
+    return [first + i * CUT for i in range(count)]
+
+
+def via1(x, y):
+    square("via1", x, y, 150)
+    rect("met1", x - 130, y - 175, x + 130, y + 175)
+    rect("met2", x - 130, y - 130, x + 130, y + 130)
+
+
+def via2(x, y):
+    square("via2", x, y, 200)
+    rect("met2", x - 185, y - 140, x + 185, y + 140)
+    rect("met3", x - 170, y - 165, x + 170, y + 165)
+
+
+class Strip:
+    """One diffusion with its gates; pins face +1 (up) or -1 (down) from the base edge."""
+
+    def __init__(self, name, width, regions, gates, length=500):
+        self.name, self.width, self.regions, self.gates, self.length = name, width, regions, gates, length
+
+    @property
+    def span(self):
+        return len(self.regions) * SD + len(self.gates) * self.length
+
+    def draw(self, x, base, face, base_nets, pins):
+        y = lambda d: base + face * d
+        w, length = self.width, self.length
+        rect("diff", x, y(0), x + self.span, y(w))
+        for i, net in enumerate(self.gates):
+            gx = x + SD + i * (SD + length)
+            centre = gx + length // 2
+            rect("poly", gx, y(-GATE_END), gx + length, y(w + PAD))
+            square("licon", centre, y(w + 465), 170)
+            rect("npc", centre - 185, y(w + 280), centre + 185, y(w + 650))
+            rect("li", centre - 85, y(w + 295), centre + 85, y(w + 635))
+            square("mcon", centre, y(w + 465), 170)
+            pins.append((centre, net, y(w + 320)))
+        for i, net in enumerate(self.regions):
+            if net is None:
+                continue
+            centre = x + i * (SD + length) + SD // 2
+            rows = cuts(w)
+            for d in rows:
+                square("licon", centre, y(d), 170)
+                square("mcon", centre, y(d), 170)
+            rect("li", centre - 85, y(rows[0] - 170), centre + 85, y(rows[-1] + 170))
+            if net in base_nets:
+                target, contact = base_nets[net]
+                rect("met1", centre - 115, target, centre + 115, y(rows[-1] + 145))
+                if contact:
+                    via1(centre, target)
+            else:
+                rect("met1", centre - 115, y(rows[0] - 145), centre + 115, y(rows[-1] + 145))
+                pins.append((centre, net, y(rows[0] - 145)))
+        return x + self.span
+
+
+def row(strips, x, base, face, base_nets, pins, gap=STRIP_GAP):
+    start = x
+    for strip in strips:
+        x = strip.draw(x, base, face, base_nets, pins) + gap
+    return start, x - gap
+
+
+def implant(layer, x1, x2, base, face, depth):
+    rect(layer, x1 - 130, base - face * 130, x2 + 130, base + face * (depth + 130))
+
+
+def tap_line(kind, x1, y1, x2, y2):
+    """A tap with contacts every 760 nm along its long side; returns the contact centres."""
+    rect("tap", x1, y1, x2, y2)
+    rect(kind, x1 - 130, y1 - 130, x2 + 130, y2 + 130)
+    along_x = x2 - x1 > y2 - y1
+    length = (x2 - x1) if along_x else (y2 - y1)
+    count = (length - 400) // 760 + 1
+    first = x1 + 200 if along_x else y1 + 200
+    centres = []
+    for i in range(count):
+        cx, cy = (first + i * 760, (y1 + y2) // 2) if along_x else ((x1 + x2) // 2, first + i * 760)
+        square("licon", cx, cy, 170)
+        square("mcon", cx, cy, 170)
+        centres.append((cx, cy))
+    (ax, ay), (bx, by) = centres[0], centres[-1]
+    grow_x, grow_y = (165, 85) if along_x else (85, 165)
+    rect("li", ax - grow_x, ay - grow_y, bx + grow_x, by + grow_y)
+    return centres
+
+
+def channel(pins, first, face, order=None):
+    """Met2 tracks, one a net, stepping away from the pins; each met1 stub drops a via on its own track."""
+    nets = order or sorted({net for _, net, _ in pins})
+    tracks = {net: first + face * i * TRACK for i, net in enumerate(nets)}
+    for x, net, start in pins:
+        top = tracks[net] + face * 175
+        rect("met1", x - 115, start, x + 115, top)
+        via1(x, tracks[net])
+    return tracks
+
+
+def draw_tracks(tracks, pins, trunks):
+    for net, y in tracks.items():
+        xs = [x for x, pin_net, _ in pins if pin_net == net]
+        xs += [x for x, trunk_net in trunks if trunk_net == net]
+        rect("met2", min(xs) - 200, y - 130, max(xs) + 200, y + 130)
+
+
+# power row: injection dummy, switch nmos and clearing nmos beside the switch pmos and reset pmos
+power_n = [
+    Strip("XMTD", 5000, ["anode"] * 5, ["compensate"] * 4),
+    Strip("XMTN", 5000, ["anode", "sw", "anode", "sw", "anode"], ["tgn"] * 4),
+    Strip("XMCLR", 5000, ["vss", "sw", "vss"], ["clear"] * 2),
+]
+power_p = [
+    Strip("XMTP", 5000, ["anode", "sw"] * 4 + ["anode"], ["tgp"] * 8),
+    Strip("XMRST", 3000, ["vdd", "anode", "vdd"], ["reset_n"] * 2),
+]
+
+# gate drivers, nmos row facing up and pmos row facing down across the channels
+logic_n = [
+    Strip("XMNE1 XMNE2", 3000, ["fire_ok_n", None, "vss"], ["fire", "ok"]),
+    Strip("XMNT1", 420, ["open_delay", "vss"], ["tgp"], 2000),
+    Strip("XMNT2", 500, ["open_late", "vss"], ["open_delay"]),
+    Strip("XMNT3", 420, ["clear_delay", "vss"], ["clear"], 1000),
+    Strip("XMNT4", 1500, ["clear_late", "vss"], ["clear_delay"]),
+    Strip("XMNC1 XMNC2", 2000, ["clear_n", None, "vss"], ["fire_ok_n", "open_late"]),
+    Strip("XMNCD", 3000, ["clear", "vss", "clear"], ["clear_n"] * 2),
+    Strip("XMNN1 XMNN2", 1000, ["vss", "close", "vss"], ["fire_ok_n", "clear_late"]),
+    Strip("XMNG1", 2000, ["close_n", "vss"], ["close"]),
+    Strip("XMNGN", 2000, ["vss", "tgn"] * 2 + ["vss"], ["close_n"] * 4),
+    Strip("XMNP1 XMNP2", 1000, ["vss", "release"] * 2, ["close", "close", "tgn"]),
+    Strip("XMNG2", 3000, ["release_n", "vss"], ["release"]),
+    Strip("XMNGP", 3000, ["vss", "tgp"] * 2 + ["vss"], ["release_n"] * 4),
+    Strip("XMNH", 500, ["hold_n", "vss"], ["hold"]),
+    Strip("XMNR1 XMNR2 XMNR3", 3000, ["reset_n", None, None, "vss"], ["ok", "hold_n", "open_late"]),
+    Strip("XMNCI", 2000, ["compensate", "vss"], ["close"]),
+]
+logic_p = [
+    Strip("XMPE1 XMPE2", 2000, ["vdd", "fire_ok_n", "vdd"], ["fire", "ok"]),
+    Strip("XMPT1", 840, ["open_delay", "vdd"], ["tgp"], 2000),
+    Strip("XMPT2", 1000, ["open_late", "vdd"], ["open_delay"]),
+    Strip("XMPT3", 840, ["clear_delay", "vdd"], ["clear"], 1000),
+    Strip("XMPT4", 3000, ["clear_late", "vdd"], ["clear_delay"]),
+    Strip("XMPC1 XMPC2", 2000, ["vdd", "clear_n", "vdd"], ["fire_ok_n", "open_late"]),
+    Strip("XMPCD", 3000, ["vdd", "clear", "vdd"], ["clear_n"] * 2),
+    Strip("XMPN1 XMPN2", 3000, ["close_mid", "vdd", "close_mid", "close", "close_mid"],
+          ["fire_ok_n", "fire_ok_n", "clear_late", "clear_late"]),
+    Strip("XMPG1", 4000, ["close_n", "vdd"], ["close"]),
+    Strip("XMPGN", 4000, ["vdd", "tgn"] * 2 + ["vdd"], ["close_n"] * 4),
+    Strip("XMPP1 XMPP2", 4000, ["vdd", None, "release"], ["close", "tgn"]),
+    Strip("XMPG2", 3000, ["vdd", "release_n", "vdd"], ["release"] * 2),
+    Strip("XMPGP", 4000, ["vdd", "tgp"] * 2 + ["vdd"], ["release_n"] * 4),
+    Strip("XMPH", 1000, ["hold_n", "vdd"], ["hold"]),
+    Strip("XMPR1 XMPR2 XMPR3", 2000, ["vdd", "reset_n", "vdd", "reset_n"], ["ok", "hold_n", "open_late"]),
+    Strip("XMPCI", 4000, ["compensate", "vdd"], ["close"]),
+]
+
+# floor plan, from the bottom: keeper and quench capacitor, the anode and sw bars, the power
+# row, its channel, the nmos gate drivers, two channels, the pmos gate drivers
+KEEPER_STRIPS, KEEPER_GATE, KEEPER_PITCH = 8, 20000, 1000
+keeper_height = 3 * SD + 2 * KEEPER_GATE
+mim_width = 2 * UNIT + 1500 + 1000
+ky = 400
+y_s = ky + keeper_height + 600
+y_a = y_s + 800
+yp = y_a + 800
+mim_top = y_s - 1600
+mim_bottom = mim_top - mim_width
+
+kx = mim_width + 1500
+xc = kx - 900
+x = xc
+n_group = []
+for strip in reversed(power_n):
+    x -= strip.span
+    n_group.insert(0, x)
+    x -= STRIP_GAP
+ptap_x = x + STRIP_GAP - TAP_GAP - 420
+p_left = xc + 1600
+x_conn = 500 + UNIT + 750
+vss_x = x_conn - 2500
+
+power_pins, bars = [], {"anode": (y_a, True), "sw": (y_s, True)}
+for strip, sx in zip(power_n, n_group):
+    strip.draw(sx, yp, 1, bars, power_pins)
+_, p_right = row(power_p, p_left, yp, 1, bars, power_pins)
+implant("nsdm", n_group[0], xc, yp, 1, 5000)
+implant("psdm", p_left, p_right, yp, 1, 5000)
+
+# substrate tap beside the dummy, well tap column from the keeper up past the reset pmos
+ptap = tap_line("psdm", ptap_x, yp, ptap_x + 420, yp + 5000)
+rect("met1", ptap_x + 95, ptap[0][1] - 145, ptap_x + 325, ptap[-1][1] + 145)
+power_pins.append((ptap_x + 210, "vss", ptap[0][1] - 145))
+ntap_x = p_right + TAP_GAP
+ntap = tap_line("nsdm", ntap_x, ky, ntap_x + 420, yp + 5000)
+vdd_x = ntap_x + 210
+rect("met1", vdd_x - 115, ntap[0][1] - 145, vdd_x + 115, ntap[-1][1] + 145)
+power_pins.append((vdd_x, "vdd", ntap[-1][1] - 145))
+
+# keeper: eight strips of two 20 um gates, in series as a serpentine, gates on vss
+keeper_right = kx + (KEEPER_STRIPS - 1) * KEEPER_PITCH + 420
+rect("poly", kx - 700, ky + SD, keeper_right + GATE_END, ky + SD + KEEPER_GATE)
+rect("poly", kx - 700, ky + 2 * SD + KEEPER_GATE, keeper_right + GATE_END, ky + 2 * SD + 2 * KEEPER_GATE)
+gate_x = kx - 515
+for band in (ky + SD + KEEPER_GATE // 2, ky + 2 * SD + 3 * KEEPER_GATE // 2):
+    square("licon", gate_x, band, 170)
+    rect("npc", gate_x - 185, band - 185, gate_x + 185, band + 185)
+    rect("li", gate_x - 85, band - 170, gate_x + 85, band + 170)
+    square("mcon", gate_x, band, 170)
+upper_band = ky + 2 * SD + 3 * KEEPER_GATE // 2
+rect("met1", gate_x - 115, ky + SD + KEEPER_GATE // 2 - 145, gate_x + 115, upper_band + 145)
+power_pins.append((gate_x, "vss", upper_band + 145))
+ends = {}
+for i in range(KEEPER_STRIPS):
+    sx = kx + i * KEEPER_PITCH
+    rect("diff", sx, ky, sx + 420, ky + keeper_height)
+    for end, cy in (("bottom", ky + SD // 2), ("top", ky + keeper_height - SD // 2)):
+        square("licon", sx + 210, cy, 170)
+        ends[i, end] = (sx + 210, cy)
+for i in range(KEEPER_STRIPS - 1):
+    end = "bottom" if i % 2 == 0 else "top"
+    (ax, ay), (bx, _) = ends[i, end], ends[i + 1, end]
+    rect("li", ax - 165, ay - 85, bx + 165, ay + 85)
+anode_x, anode_y = ends[0, "top"]
+rect("li", anode_x - 85, anode_y - 165, anode_x + 85, anode_y + 165)
+square("mcon", anode_x, anode_y, 170)
+rect("met1", anode_x - 115, anode_y - 145, anode_x + 115, y_a)
+via1(anode_x, y_a)
+last_x, last_y = ends[KEEPER_STRIPS - 1, "top"]
+rect("li", last_x - 165, last_y - 85, vdd_x + 85, last_y + 85)
+implant("psdm", kx, keeper_right, ky, 1, keeper_height)
+rect("nwell", kx - 400, ky - 400, ntap_x + 820, yp + 5400)
+
+# bars under the power row
+rect("met2", n_group[0] + 170 - 200, y_a - 250, p_right - 170 + 200, y_a + 250)
+rect("met2", x_conn - 500, y_s - 250, p_left + power_p[0].span - 170 + 200, y_s + 250)
+label("met2", "anode", n_group[0], y_a - 250, n_group[0] + 400, y_a + 250)
+
+# quench capacitor: four units in a 2 by 2 array on one vss bottom plate, top plates on met4
+rect("met3", 0, mim_bottom, mim_width, mim_top)
+units = [(500 + i * (UNIT + 1500), mim_bottom + 500 + j * (UNIT + 1500)) for j in range(2) for i in range(2)]
+centre_x, centre_y = 500 + UNIT + 750, mim_bottom + 500 + UNIT + 750
+for ux, uy in units:
+    rect("capm", ux, uy, ux + UNIT, uy + UNIT)
+    corner_x = ux + UNIT if ux < centre_x else ux
+    corner_y = uy + UNIT if uy < centre_y else uy
+    for dx in (340, 840):
+        for dy in (340, 840):
+            inward_x = dx if corner_x == ux else -dx
+            inward_y = dy if corner_y == uy else -dy
+            square("via3", corner_x + inward_x, corner_y + inward_y, 200)
+rect("met4", centre_x - 2000, centre_y - 2000, centre_x + 2000, centre_y + 2000)
+rect("met4", x_conn - 250, centre_y, x_conn + 250, y_s + 300)
+rect("met3", x_conn - 500, y_s - 300, x_conn + 500, y_s + 300)
+rect("met4", x_conn - 500, y_s - 300, x_conn + 500, y_s + 300)
+for dx in (-250, 250):
+    square("via3", x_conn + dx, y_s, 200)
+    via2(x_conn + dx, y_s)
+
+# channel over the power row; vss last, where the nmos rail comes down to it
+c0_first = yp + 5000 + PAD + 450
+c0_order = sorted({net for _, net, _ in power_pins} - {"vdd", "vss"}) + ["vdd", "vss"]
+c0 = channel(power_pins, c0_first, 1, c0_order)
+
+# nmos gate drivers with their substrate rail
+rail_n = c0["vss"] + 1000
+base_n = rail_n + 610
+nx1, nx2 = row(logic_n, 1000, base_n, 1, {"vss": (rail_n, False)}, pins_n := [])
+implant("nsdm", nx1, nx2, base_n, 1, max(s.width for s in logic_n))
+tap_line("psdm", nx1, rail_n - 210, vdd_x + 210, rail_n + 210)
+rect("met1", nx1, rail_n - 200, vdd_x + 210, rail_n + 200)
+rect("met1", vss_x - 115, c0["vss"], vss_x + 115, rail_n)
+via1(vss_x, c0["vss"])
+via2(vss_x, c0["vss"])
+rect("met3", vss_x - 170, mim_top - 200, vss_x + 170, c0["vss"] + 165)
+label("met1", "vss", nx1, rail_n - 200, nx1 + 400, rail_n + 200)
+
+c1n_first = base_n + max(s.width for s in logic_n) + PAD + 450
+nets_n = sorted({net for _, net, _ in pins_n})
+nets_p = sorted({net for strip in logic_p for net in strip.gates + strip.regions if net not in (None, "vdd")})
+c1p_first = c1n_first + (len(nets_n) + len(nets_p)) * TRACK
+base_p = c1p_first + 450 + PAD + max(s.width for s in logic_p)
+rail_p = base_p + 610
+px1, px2 = row(logic_p, 1000, base_p, -1, {"vdd": (rail_p, False)}, pins_p := [])
+implant("psdm", px1, px2, base_p, -1, max(s.width for s in logic_p))
+tap_line("nsdm", px1, rail_p - 210, vdd_x + 210, rail_p + 210)
+rect("met1", px1, rail_p - 200, vdd_x + 210, rail_p + 200)
+rect("nwell", px1 - 400, base_p - max(s.width for s in logic_p) - 400, vdd_x + 610, rail_p + 610)
+label("met1", "vdd", px1, rail_p - 200, px1 + 400, rail_p + 200)
+via1(vdd_x, rail_p)
+via2(vdd_x, rail_p)
+via2(vdd_x, c0["vdd"])
+rect("met3", vdd_x - 170, c0["vdd"], vdd_x + 170, rail_p)
+
+c1n = channel(pins_n, c1n_first, 1)
+c1p = channel(pins_p, c1p_first, -1)
+
+# met3 trunks join a net's tracks in the three channels
+trunks, taken = [], [vss_x, vdd_x]
+every = [(c0, power_pins), (c1n, pins_n), (c1p, pins_p)]
+shared = sorted({net for tracks, _ in every for net in tracks if net not in ("vss", "vdd")
+                 and sum(net in tracks for tracks, _ in every) > 1})
+wanted = {}
+for net in shared:
+    xs = [x for _, pins in every for x, pin_net, _ in pins if pin_net == net]
+    wanted[net] = sum(xs) // len(xs)
+for net in sorted(shared, key=wanted.get):
+    x = wanted[net] - wanted[net] % 10
+    step = 0
+    while any(abs(x + step - t) < TRUNK for t in taken):
+        step = -step if step > 0 else TRUNK - step
+    x += step
+    taken.append(x)
+    trunks.append((x, net))
+    ys = [tracks[net] for tracks, _ in every if net in tracks]
+    for y in ys:
+        via2(x, y)
+    rect("met3", x - 170, min(ys) - 165, x + 170, max(ys) + 165)
+for tracks, pins in every:
+    draw_tracks(tracks, pins, trunks + [(vss_x, "vss"), (vdd_x, "vdd")])
+
+for port in ("fire", "hold", "ok"):
+    xs = [x for x, net, _ in pins_n if net == port]
+    label("met2", port, min(xs) - 130, c1n[port] - 130, min(xs) + 130, c1n[port] + 130)
+
+# thick-oxide marker over every device
+box = cell.bbox()
+rect("hvi", box.left - 500, ky - 500, box.right + 500, box.top + 500)
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
