@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the design was built, with its cause and the fix that is in the tree.
-Every figure is from the schematic. Where an entry names no bench, the figure was measured on the
-circuit of the pulse or bod bench by a deck that is not kept in the project.
+Entries above the layout section are from the schematic of every block. Later entries are from
+``signoff sim signoff/goose.toml BENCH`` with goose_driver extracted from its layout (capacitance only)
+and every other block as schematic, unless they say otherwise. Where an entry names no bench, the
+figure was measured by a deck that is not kept in the project.
 
 Driver
 ------
@@ -25,6 +27,38 @@ Keeper too strong
    One minimum PMOS at L = 20 um, the longest the models accept, passes 1.6 uA. The keeper is a stack of
    16 such devices, which gives 71 to 104 nA over the corners.
 
+Layout of the driver
+--------------------
+
+Charge over the ceiling after extraction
+   The schematic carried a 90 fF wire estimate on the anode, and the drawn anode has a few fF of wire.
+   Extracted, Cp fell to 98 to 104 fF and the charge rose to 4.429 pC at ss with 125 C, over the
+   4.4 pC ceiling. The MIM unit went from 15.46 to 15.15 um, which leaves 4.238 pC at ss with 125 C
+   and 3.157 pC at ff with -40 C, equal margins at both ends (``signoff sim signoff/goose_driver.toml
+   pulse --at temp=-40,125``).
+
+MIM top plate not seen as a shield
+   The first extraction gave 99 fF from sw to vss, because Magic counts met4 over the MIM units as
+   coupling to the bottom plate. The top plates are now joined by via3 clusters at each unit's inner
+   corner and one met4 square in the middle, which gives about 10 fF.
+
+Cs over its budget
+   With sw on the outer diffusions of the switch transistors, Cs read 61 to 62 fF against 60 fF. The
+   anode now takes the outer diffusions of both switch transistors, so Cs is 55 to 56 fF and Cp gains
+   about 6 fF (parasitics bench).
+
+Capacitance bench reading negative
+   With three AC test currents on one driver, the anode current reached sw through the open switch and
+   Cs read negative at low frequency. Each test current has its own driver instance.
+
+Layout fault build failing
+   The script first took the net order of its first strip from a fixed list, so the planted fault made
+   the script fail instead of drawing a wrong net, which is no catch. The order now comes from the
+   strip's pins.
+
+Tap arguments swapped
+   A swapped argument order drew implant and well shapes over most of the cell. DRC refused it.
+
 Bias
 ----
 
@@ -35,6 +69,15 @@ False slow settling of the bias current
 Long devices without a model
    L = 50 and 100 um gave "could not find a valid modelname", because the kit's models stop at
    L = 20 um. Long devices are series stacks of L = 20 um devices.
+
+Late start on a slow power-up (open)
+   On the 10 us ramp at cold corners the start-up kick ends at 1.6 to 1.8 V of vdd with only pA in
+   the core, because the kick turns on its own sense device as it pulls pgate down. The core then
+   builds up only at 10.6 us at ss_cold and 13 to 15 us at fs_cold (crossed-corner run). A leak on the
+   sense node gated by the kick, a four times wider sense copy, a level-sensitive kick with a weak
+   pull-up and a trickle current into ngate were tried. None helped enough (the best, 9.7 us at
+   ss_cold), and a level-sensitive start-up would draw about 0.1 uA for good, so the case is on the
+   list of open items.
 
 Brown-out detector
 ------------------
@@ -61,11 +104,34 @@ Trip error from the bench ramp
    slows near its flip. The bod bench ramps at 0.25 mV/us across both trip windows.
 
 Comparator response slower than the plan's budget
-   At 20 mV overdrive the comparator responds in 232 ns falling and 389 ns rising at tt (281 and 460 ns
-   at ss_cold) against 100 ns, measured by a deck that is not kept in the project. The latch nodes swing about 1 V on about 0.3 uA of imbalance. Smaller
-   loads, a 1.5 uA tail and a resized output stage brought it down from about 490 ns. Going further
-   costs load matching or the 2.5 uA comparator budget, which is used up at ff_hot. No row gates the
-   response, the dip row passes, and the miss stays on the list of open items.
+   At 20 mV overdrive the first comparator responded in 358 ns falling and 610 ns rising at tt
+   (bod_response bench). Two causes were found. The latch swing coupled back through the pair onto the
+   460 kohm tap and took about half of the overdrive away, so PMOS cascodes with their gates on the
+   divider now sit between the pair and the latch, and capacitors across the divider (200 fF above
+   the tap, 280 fF below) and 480 fF on the filtered reference keep steps common-mode. A smaller
+   output mirror then gives 222/408 ns at tt, 264/466 ns at ss_cold and 173/343 ns at ff_hot. A
+   320 kohm resistor under the cross pair reached 110/172 ns at tt, but its hysteresis fell to 2 mV
+   in one sample at ff with -40 C and rose to 111 mV at ss with 125 C, so it was removed. Faster
+   loads or more current do not fit the matching and the 2.5 uA comparator budget, which is used up at
+   ff_hot (2.499 uA). The response rows stay on the list of open items.
+
+Rising trip late on the 10 us ramp
+   ok rises at 3.023 V at tt on the ramp bench, 0.11 V above the rising trip, and at ss_cold only once
+   vdd has stopped at 3.0 V. The latch lags 100 to 300 ns on a 0.33 V/us ramp, and at cold corners
+   the bias starts late. The ramp_trip row is missed and listed.
+
+Collapse not seen by a starved comparator
+   On a fall of vdd from 3.3 to 1.0 V in 200 ns ok and ready stayed high for the whole 2 us, because
+   the comparator starves before it decides. goose_ctrl now has a detector that needs no bias: vdd
+   against two PMOS thresholds, with 32 fF to vdd for fast falls and an output stage on vddl. It trips
+   at 1.38 to 2.24 V falling and releases at 1.44 to 2.44 V rising over seven corners, at least
+   0.56 V under the legal 3.0 V. A latch keeps ok low after a collapse until bod_ok has gone low,
+   because a starved comparator still holds bod_ok high when vdd returns. ready falls 133 to 168 ns
+   after vdd passes 2.95 V (collapse bench). A first draft, a vddl inverter against a PMOS and NMOS
+   stack, moved one to one with vddl and tripped at 3.19 V at fs with -40 C and vddl 1.98 V. Without
+   the coupling capacitor a 200 ns fall was caught only near 0 V. A static replica drew 72 to 226 nA.
+   Falls in 200 ns to 1.45 to 1.65 V at ss_cold still take 221 to 278 ns (a deck that is not kept),
+   which is on the list of open items.
 
 Level shifter
 -------------
@@ -74,6 +140,20 @@ Input inverter leakage
    The 1.8 V input inverter leaked 206 nA from vddl at ff_hot with its input high, which is the steady
    state of the pd shifter in power-down. L = 0.5 um brings it to 30 pA or less. That slowed the ss_cold
    fall to 1.15 ns, so the PMOS was widened to 3 um, which gives 0.77 ns.
+
+vddl return ahead of the shifters
+   On a vddl return ok rose at 0.945 V, before the in shifter could switch, so the TG closed on a held
+   anode and fired an uncommanded packet. A weakened replica shifter, built as a latch that draws no
+   static current, now senses vddl and releases ok at 1.09 to 1.51 V over seven corners (1.40 V at
+   ss_cold). While ok is low, two long PMOS force the in shifter to fire low and the rst shifter to hold
+   high. The shifters are forced whenever ok is low, not only while vddl is lost, because goose_ctrl
+   keeps its ports. On a slow fall the latch sets only below 0.57 to 0.98 V, which is on the list of
+   open items.
+
+ready floating on a vddl return
+   At ss_cold ready followed vddl to about 0.82 V while vddl was near 0.8 V, because the output stage
+   on vddl has no drive there, and the encoder sent six bits with ok low (vddl_loss bench). An NMOS
+   gated from the vdd side now pulls ready low whenever ok is low.
 
 Encoder in ngspice
 ------------------
@@ -94,6 +174,16 @@ vlnggen with SystemVerilog sources
 Redirects in a control block
    ``>`` and ``<`` inside a ``.control`` block were taken as file redirects and created stray files.
    Control blocks use ``gt`` and ``lt``.
+
+Wake slower with the forced shifters
+   Adding the force PMOS to the shifters moved ready at ss_cold from 0.71 to 0.98 us after pd, and the
+   wake measurement refused a run in which VBIAS arrived before ready. VBIAS now ramps from 2 us in the
+   wake bench.
+
+Held clock and the encoder reset
+   The slow dip first holds the encoder clock while it sweeps vdd across the trip. Verilator applies the
+   asynchronous reset only on an edge, so the bench PRBS source stayed at zero and 15 errors were
+   counted. The reset is released after the clock starts.
 
 Measurements
 ------------
@@ -117,3 +207,87 @@ Ramp decision taken from ready
 Open in window at the end of the wake run
    The encoder keeps firing to the end of the wake run, so at ss_cold the run ended inside an in window
    and the measurement refused it. The wake measurement drops a window cut by the end of the run.
+
+Packet during the VBIAS ramp
+   A burst that starts as VBIAS passes 7.5 V while it still rises at 4 V/us keeps the emitter in
+   avalanche, because CQ is charged at CQ dVBIAS/dt, about 7.5 uA, and the switch opening lifts that to
+   10.4 uA for 0.1 ns, which the vbias_late measurement counted as a second packet of 0.35 fC. This is
+   the emitter's behaviour, not a fault, and the sequencing asks for the first burst once VBIAS has
+   settled. The vbias_late bench sends its burst after VBIAS has settled.
+
+Frame in flight at a collapse
+   The collapse measurement counted the frame in flight when VBIAS starts to fall as an unframed
+   packet. That frame is now framed and not judged, and a test covers it.
+
+Crossed corners
+---------------
+
+``signoff run corners/crossed.toml`` (``make crossed-corners``, 44 minutes on two cores) runs the short
+benches once at crossings outside CI: the level shifters at vddl 1.62 V, the charge at vdd 3.0 and
+3.6 V, the quench also at VBIAS 7.5 and 8.5 V, idle and power-down at vdd 3.6 V and vddl 1.98 V, the
+trips over five samples. goose_driver is simulated from its schematic in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge
+     - Quench
+     - Trips, fall and rise
+     - Response, fall and rise
+     - Power-down
+   * - ss, 125 C
+     - 4.098 to 4.215 pC
+     - 22.37 ns
+     - 2.843 and 2.924 V
+     - 238 and 383 ns
+     - 0.091 uA
+   * - ff, -40 C
+     - 3.153 to 3.274 pC
+     - 16.43 ns
+     - 2.859 and 2.907 V
+     - 212 and 432 ns
+     - 0.170 uA
+   * - sf, -40 C
+     - 3.598 to 3.718 pC
+     - 18.72 ns
+     - 2.859 and 2.906 V
+     - 251 and 458 ns
+     - 0.142 uA
+   * - sf, 125 C
+     - 3.616 to 3.732 pC
+     - 19.82 ns
+     - 2.855 and 2.915 V
+     - 214 and 361 ns
+     - 0.157 uA
+   * - fs, -40 C
+     - 3.605 to 3.727 pC
+     - 18.60 ns
+     - 2.849 and 2.916 V
+     - 233 and 463 ns
+     - 0.161 uA
+   * - fs, 125 C
+     - 3.624 to 3.741 pC
+     - 19.74 ns
+     - 2.844 and 2.923 V
+     - 204 and 374 ns
+     - 0.106 uA
+   * - ss, -40 C, res and cap low
+     - 3.149 to 3.268 pC
+     - 17.07 ns
+     - 2.847 and 2.919 V
+     - 208 and 361 ns
+     - 0.134 uA
+   * - ff, 125 C, res and cap high
+     - 4.102 to 4.221 pC
+     - 21.50 ns
+     - 2.855 and 2.912 V
+     - 219 and 437 ns
+     - 0.139 uA
+
+The falling trip over the samples lies between 2.826 and 2.865 V, start-up between 0.097 and 0.141 us
+and the idle current between 4.8 and 6.8 uA. The 10 us ramp gives no early event at any crossing, but
+ok rises only once vdd has stopped at 3.0 V at seven of them, and at fs with -40 C the ramp never
+decides within 12 us (late bias start). Only that case failed, and it is on the list of open items.
+The crossings of ss with 125 C and ff with -40 C are kept on the extracted driver by the rows
+charge_temperature_ends and quench_temperature_ends.

@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, and then fixed. A second
-reading of the plan against the specification added S1 to S3. Each finding below names the test or
-run that covers it, and whether that has run in the current tree. Figures are from the schematic, from
-``signoff run signoff/goose.toml`` as ``.ci/run`` calls it, except the VBIAS 7.5 V quench of S1, which
-comes from ``signoff sim signoff/goose.toml pulse --corner ss_cold --at vbias=7.5,8.5``.
+reading of the plan against the specification added S1 to S3. A review of the first circuit, simulated
+at the locked corners, at crossings and through supply and vddl sequences, added D1 to D6. Each finding
+below names the test or run that covers it. Figures of R1 to S3 are from the schematic, from ``signoff
+run signoff/goose.toml`` of the first circuit, except the VBIAS 7.5 V quench of S1, which comes from
+``signoff sim signoff/goose.toml pulse --corner ss_cold --at vbias=7.5,8.5``. Figures of D1 to D6 come
+from ``signoff sim signoff/goose.toml BENCH --corner tt,ss_cold,ff_hot`` with goose_driver extracted
+from its layout and the other blocks as schematics, unless a row says otherwise. The current figures
+of every row are in the README.
 
 Findings
 --------
@@ -30,8 +34,8 @@ Findings
      - Charge at ss_cold. Four 0.5 pF units at cap high plus Cs reach 4.40 to 4.47 pC.
      - High
      - CQ counts the MIM and Cs. The MIM units are sized so that CQ is 2.00 pF at tt.
-     - charge row at every corner: 4.30 pC at ss_cold and 3.18 pC at ff_hot on the schematic. The
-       extracted run waits for the layout, which is on the list of open items.
+     - charge row at every corner on the extracted driver, and at both temperature ends of each corner
+       (D5). The MIM unit is 15.15 um, centred on the extracted Cs and Cp.
    * - R3
      - A default SPICE breakdown knee stops 0.1 V early at ss_cold and scales with temperature.
      - High
@@ -58,8 +62,8 @@ Findings
    * - R7
      - vddl lost in mid-burst leaves the level-shifter latches in their state with ok high.
      - Medium
-     - ok also requires vddl, sensed by a 5 V NMOS against a weak pull-up.
-     - recorded make target for the loss of vddl. Not built yet, and on the list of open items.
+     - ok also requires vddl, sensed by a replica shifter (D2).
+     - vddl_loss bench and row (D2).
    * - R8
      - Comparator starved on a ramp drives bod_ok high between 2.1 and 2.45 V.
      - Medium
@@ -80,7 +84,7 @@ Findings
      - CPU time of the whole set of benches.
      - Info
      - 16 PRBS bits in CI. Longer records use the model.
-     - .ci/run prints its own time: 710 s on 8 cores for the first full run.
+     - .ci/run prints its own time on 8 cores.
    * - S1
      - At VBIAS 7.5 V and ss_cold the quench ends where both TG devices have about zero overdrive, and no
        bench runs there.
@@ -102,3 +106,50 @@ Findings
      - pd must stay high until vref has settled. The datasheet states it in its sequencing.
      - ramp_vref bench with vref settling at 8 us and pd released at 9 us, judged by row
        ramp_late_reference of the project's own: no early event at any corner.
+   * - D1
+     - VBIAS absent with ready high. The reset PMOS drives 0.75 to 1.06 mA forward through the emitter
+       with VBIAS at 0 V.
+     - High
+     - The encoder holds rst high outside a burst, before ready and in reset. A burst opens 1.5 clocks
+       before its first window, and rst rises 4.5 clocks after its last frame. The host sends the first
+       burst once VBIAS has settled.
+     - vbias_late bench and rows vbias_late_forward and vbias_late_burst: forward current 0.082 to
+       0.104 uA with ready high and VBIAS at 0 V or ramping, and no bit error in the burst, at every
+       corner. The pd bench also runs a macro with VBIAS floating on 100 pF.
+   * - D2
+     - vddl lost with an in window open, and ok back at vddl 0.945 V before the shifters switch, fires
+       an uncommanded 3.85 pC packet.
+     - Medium
+     - A replica shifter senses vddl and releases ok at 1.09 to 1.51 V. While ok is low the in shifter
+       is forced to fire low and the rst shifter to hold high. ready is pulled low from the vdd side.
+     - vddl_loss bench and row: no error at any corner, ready back at vddl 1.15 to 1.42 V. On a slow
+       fall the shifters are forced only below 0.57 to 0.98 V, which is on the list of open items.
+   * - D3
+     - A ramp that never decides passes.
+     - Medium
+     - The ramp measurement fails when ok never rises with vdd at or above 2.80 V, and its test has an
+       undecided wave.
+     - ramp_trip row: missed, ok rises at 3.02 V at tt and only once vdd has stopped at 3.0 V at
+       ss_cold, against 2.97 V. Listed.
+   * - D4
+     - Comparator response 232 and 389 ns at 20 mV overdrive, from a deck that was not kept.
+     - Low
+     - Cascodes between the pair and the latch, capacitors across the divider and a smaller output
+       mirror. The slow dip is judged too.
+     - bod_response bench and rows bod_response_fall and bod_response_rise: 173 to 264 ns and 343 to
+       466 ns, missed and listed. dip_slow row (2 us dip, judged from each sample's own trip): no error.
+   * - D5
+     - Charge 4.315 pC at ss with 125 C before any layout parasitic.
+     - Medium
+     - MIM unit re-centred on the extracted Cs and Cp (15.15 um).
+     - charge_temperature_ends row: 3.157 pC at ff with -40 C and 4.238 pC at ss with 125 C
+       (``signoff sim signoff/goose_driver.toml pulse --at temp=-40,125``). parasitics bench: Cp 98 to
+       104 fF and Cs 55 to 56 fF, both with rows.
+   * - D6
+     - Supply collapse to 1.0 V in 200 ns leaves ok and ready high for 2 us.
+     - High
+     - A detector in goose_ctrl that needs no bias, tripping at 1.38 to 2.24 V and never at a legal vdd,
+       and a latch that holds ok low until bod_ok has fallen.
+     - collapse bench and row: ready falls 133 to 168 ns after vdd passes 2.95 V and no error at any
+       corner. Falls to 1.45 to 1.65 V at ss_cold take 221 to 278 ns, which is on the list of open
+       items.

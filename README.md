@@ -19,27 +19,36 @@ The charge is set by a self-quenched capacitive driver. A reset PMOS holds the e
 
 ## Results
 
-The figures below come from `signoff run signoff/goose.toml` as `.ci/run` calls it, on the schematic of every block (no layout is drawn yet), at the three locked corners: tt (3.3 V, 1.8 V, 25 C), ss_cold (3.0 V, 1.62 V, -40 C) and ff_hot (3.6 V, 1.98 V, 125 C), all with VBIAS at 8.0 V. The run writes the whole table to build/signoff/goose/spec/table.md.
+The figures below come from `signoff run signoff/goose.toml` as `.ci/run` calls it, at the three locked corners: tt (3.3 V, 1.8 V, 25 C), ss_cold (3.0 V, 1.62 V, -40 C) and ff_hot (3.6 V, 1.98 V, 125 C), all with VBIAS at 8.0 V. goose_driver is simulated extracted from its layout (capacitance only), and every other block from its schematic. The run writes the whole table to build/signoff/goose/spec/table.md. `signoff run signoff/goose_driver.toml` holds the drawn driver to DRC in Magic and KLayout, LVS in netgen and the charge row, and ends SIGNOFF PASS.
 
-| Figure | Bench | Range over corners, schematic | Specification |
+| Figure | Bench | Range over corners | Specification |
 |---|---|---|---|
-| Charge per bit, five pulses including a bit 1 then bit 0 pair | pulse | 3.18 (ff_hot) to 4.30 pC (ss_cold) | 3.0 to 4.4 pC |
-| Emitter current below 10 uA after in rises | pulse | 16.2 to 22.1 ns (ss_cold) | at most 30 ns |
-| The same at VBIAS 7.5 and 8.5 V | pulse | 14.8 to 22.4 ns | at most 30 ns (own row) |
-| Falling brown-out trip, 30 mismatch samples a corner | bod | 2.828 to 2.869 V | 2.80 to 2.95 V |
-| Rising brown-out trip, mean + 3 sigma | bod | at most 2.941 V (tt) | at most 2.97 V (own row) |
-| Power-down release to ready, long and two-clock power-down | wake | 0.22 to 0.71 us (ss_cold) | at most 5 us |
-| Enabled idle vdd current | idle | 5.43 uA (tt) | at most 15 uA at tt |
-| Power-down current, vdd and vddl, VBIAS at 0 V or 8.0 V | pd | at most 0.138 uA (ff_hot, VBIAS at 0 V) | at most 0.5 uA |
-| Bias start-up to 90 % | startup | 0.115 to 0.126 us | at most 5 us |
+| Charge per bit, five pulses including a bit 1 then bit 0 pair | pulse | 3.17 (ff_hot) to 4.21 pC (ss_cold) | 3.0 to 4.4 pC |
+| The same over 30 mismatch samples a corner | pulse | 3.17 to 4.21 pC | 3.0 to 4.4 pC (own row) |
+| The same at both temperature ends of each corner | pulse | 3.16 (ff, -40 C) to 4.24 pC (ss, 125 C) | 3.0 to 4.4 pC (own row) |
+| Emitter current below 10 uA after in rises | pulse | 16.2 to 22.0 ns (ss_cold), 23.1 ns at ss with 125 C | at most 30 ns |
+| The same at VBIAS 7.5 and 8.5 V | pulse | 14.9 to 22.2 ns | at most 30 ns (own row) |
+| Anode and switch-side capacitance of the drawn driver | parasitics | Cp 98 to 104 fF, Cs 55 to 56 fF | Cp at most 200 fF, Cs at most 60 fF (own rows, from the plan) |
+| Falling brown-out trip, 30 mismatch samples a corner | bod | 2.831 to 2.876 V | 2.80 to 2.95 V |
+| Rising brown-out trip, mean + 3 sigma | bod | at most 2.943 V (tt) | at most 2.97 V (own row) |
+| Comparator response at 20 mV overdrive, falling and rising | bod_response | 173 to 264 ns and 343 to 466 ns | 100 ns (own rows, the plan's budget, missed) |
+| Power-down release to ready, long and two-clock power-down | wake | 0.25 to 1.47 us (ss_cold) | at most 5 us |
+| Enabled idle vdd current | idle | 5.46 uA (tt) | at most 15 uA at tt |
+| Power-down current, vdd and vddl, VBIAS at 0 V, 8.0 V or floating | pd | at most 0.144 uA (ff_hot) | at most 0.5 uA |
+| Bias start-up to 90 % | startup | 0.112 to 0.126 us | at most 5 us |
 | 16-bit PRBS, bit errors | prbs | 0 at every corner | 0 |
-| vdd energy per bit | prbs | 9.75 pJ (tt) | at most 8 pJ (stretch, missed) |
+| vdd energy per bit | prbs | 12.78 pJ (tt) | at most 8 pJ (stretch, missed) |
 | Events before the rising trip on a 10 us ramp, VBIAS at 0 V | ramp | 0 | 0 |
+| Rising trip seen on that ramp | ramp | 3.00 (ss_cold, at the top of the ramp) to 3.02 V | at most 2.97 V (own row, missed) |
 | The same with vref settling late and pd released after it | ramp_vref | 0 | 0 (own row) |
-| Errors around a dip of vdd to 2.6 V | dip | 0 | 0 |
-| Charge moving across vdd 3.0 to 3.6 V | vdd_sweep | 3.91 to 4.94 % (ff_hot) | under 5 % (stretch) |
+| Forward emitter current with ready high and VBIAS at 0 V or ramping | vbias_late | 0.082 to 0.104 uA | at most 1 uA (own row) |
+| Bit errors of a burst after VBIAS has settled | vbias_late | 0 | 0 (own row) |
+| Errors around a dip of vdd to 2.6 V in 200 ns and over 2 us | dip | 0 | 0 (locked row and own row) |
+| Errors around a loss of vddl for 1 us, returning over 5 us | vddl_loss | 0 | 0 (own row) |
+| Errors around a collapse of vdd to 1.0 V in 200 ns | collapse | 0 | 0 (own row) |
+| Charge moving across vdd 3.0 to 3.6 V | vdd_sweep | 2.98 to 3.63 % (ff_hot) | under 5 % (stretch) |
 
-The model, the encoder's own benches and flow, the layout and the planted faults are not built yet. They stand in signoff/pending with the figures not met, so the run ends SIGNOFF OPEN, not PASS.
+The missed rows, the model, the encoder's own benches and flow, the sleep controller and two of the four planted faults stand in signoff/pending with their best figures, so the run ends SIGNOFF OPEN, not PASS. Two planted faults are caught: the level shifter's loads sized like its pull-downs (charge row at ss_cold) and the clearing NMOS gate drawn on hold (LVS).
 
 ## Use
 
@@ -57,16 +66,18 @@ Run the tests, then `signoff run` on every configuration in signoff/, and print 
 
 The project needs `signoff`, the sign-off command of this design flow, on the PATH. It judges every row of the specification from the project's own benches at the locked corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints.
 
-The benches run in ngspice 45 with the SKY130 models under `$PDK_ROOT` (sky130A). The encoder runs inside ngspice through d_cosim, built by `ngspice vlnggen` with Verilator. Measurements are Python with numpy, tested with pytest. Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD serve the layout, the logic benches and the flow, which are not built yet.
+The benches run in ngspice 45 with the SKY130 models under `$PDK_ROOT` (sky130A). The encoder runs inside ngspice through d_cosim, built by `ngspice vlnggen` with Verilator. Measurements are Python with numpy, tested with pytest. The driver core is drawn by a klayout.db script (`make layout` writes build/layout/goose_driver.gds), and signoff checks it with Magic, netgen and KLayout and extracts its capacitance. Icarus Verilog, Yosys and OpenROAD serve the logic benches and the flow, which are not built yet.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and goose_tx.spice, the top netlist |
+| layout/ | goose_driver.py, the klayout.db script that draws the driver core, and plot.py |
 | bench/ | ngspice decks, the emitter bench model and the encoder's d_cosim include |
 | measure/ | Python measurements that the benches call after each run |
 | rtl/, tb/ | the encoder and its d_cosim wrapper |
-| tests/ | pytest tests of the measurements and the emitter model, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the open items |
-| doc/ | datasheet, design review, design notes, and prbs_tt.png, which `make prbs-plot` writes |
+| tests/ | pytest tests of the measurements and the emitter model, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the configurations (goose.toml for the macro, goose_driver.toml for the drawn driver), the locked limits and the open items |
+| corners/ | crossed.toml, the crossed-corner run that `make crossed-corners` makes outside CI |
+| doc/ | datasheet, design review, design notes, prbs_tt.png (`make prbs-plot`) and goose_driver.png (`make layout-plot`) |
