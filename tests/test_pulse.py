@@ -58,3 +58,12 @@ def test_vdd_sweep_spread_either_direction(tmp_path, order):
 def test_vdd_sweep_needs_every_file(tmp_path):
     with pytest.raises(Exception, match="no such"):
         vdd_sweep.measure(tmp_path, VDDL)
+
+
+def test_window_that_never_fires_reads_no_charge():
+    time = grid(250e-9)
+    pin = square(time, [(50e-9, 87.5e-9), (150e-9, 187.5e-9)], VDDL)
+    current = packet(time, 153e-9, 2e-3, 2e-9, 187.5e-9)
+    (q1, _), (q2, _) = fired(time, current, VDDL, pin)
+    assert q1 == 0.0
+    assert q2 == pytest.approx(packet_charge(2e-3, 2e-9, 34.5e-9), rel=0.01)
