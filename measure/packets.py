@@ -80,9 +80,7 @@ def frames(time, take, vddl):
 
 def judge_bit(found, start, bit):
     """Whether the frame that starts at start holds exactly one packet, in the half of bit, and none in the other."""
-    first = [p for p in found if start <= p.centre < start + HALF]
-    second = [p for p in found if start + HALF <= p.centre < start + BIT]
-    wanted, other = (second, first) if bit else (first, second)
+    wanted, other = frame_packets(found, start, bit)
     return len(wanted) == 1 and wanted[0].charge >= PACKET_CHARGE and not other
 
 

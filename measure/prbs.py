@@ -1,7 +1,7 @@
 """bit_errors and e_vdd_pj of the 16-bit PRBS through the whole macro."""
 
 from waveform import MeasureError, environment, integrate, main, read, run_dir
-from packets import BIT, frames, judge_bit, packets, prbs7
+from packets import BIT, frames, judge_bit, packets, prbs7, unframed
 
 BITS = 16
 
@@ -13,7 +13,7 @@ def errors(found, starts, first_index=0):
     """
     bits = prbs7(first_index + len(starts))[first_index:]
     wrong = sum(not judge_bit(found, start, bit) for start, bit in zip(starts, bits))
-    stray = sum(p.centre < starts[-1] + BIT and not any(start <= p.centre < start + BIT for start in starts) for p in found)
+    stray = len(unframed(found, starts, starts[-1] + BIT))
     return wrong, stray
 
 
