@@ -1,12 +1,16 @@
 COSIM_DIR := build/cosim
 COSIM_TOP := goose_encoder_cosim
 COSIM_SOURCES := tb/goose_encoder_cosim.sv rtl/goose_ppm_encoder.sv
+LOGIC_COSIM_DIR := build/logic_cosim
+LOGIC_COSIM_TOP := goose_logic_cosim
+LOGIC_COSIM_SOURCES := tb/goose_logic_cosim.sv rtl/goose_tx_logic.sv rtl/goose_sleep_controller.sv rtl/goose_ppm_encoder.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 
-.PHONY: all cosim layout layout-plot test pytest signoff prbs-plot emitter-iv crossed-corners clean
+.PHONY: all cosim logic-cosim flow layout layout-plot venv test pytest signoff prbs-plot emitter-iv crossed-corners ramp-1ms plots clean
 
-all: cosim layout
+all: cosim logic-cosim layout
 
 cosim: $(COSIM_DIR)/$(COSIM_TOP).so
 
@@ -19,6 +23,18 @@ $(COSIM_DIR)/$(COSIM_TOP).so: $(COSIM_SOURCES)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module $(COSIM_TOP) $(addprefix $(CURDIR)/,$(COSIM_SOURCES))
 	mv $(COSIM_DIR)/.so $@
 
+logic-cosim: $(LOGIC_COSIM_DIR)/$(LOGIC_COSIM_TOP).so
+
+$(LOGIC_COSIM_DIR)/$(LOGIC_COSIM_TOP).so: $(LOGIC_COSIM_SOURCES)
+	rm -rf $(LOGIC_COSIM_DIR)
+	mkdir -p $(LOGIC_COSIM_DIR)
+	cd $(LOGIC_COSIM_DIR) && ngspice vlnggen -- --top-module $(LOGIC_COSIM_TOP) $(addprefix $(CURDIR)/,$(LOGIC_COSIM_SOURCES))
+	mv $(LOGIC_COSIM_DIR)/.so $@
+
+# goose_tx_logic through the stock OpenROAD flow, in build/flow
+flow:
+	TMPDIR=/tmp python3 flow/run.py
+
 # the driver core, drawn by a klayout.db script in about a second, so it is always redrawn
 layout:
 	klayout -zz -r layout/goose_driver.py
@@ -26,13 +42,25 @@ layout:
 layout-plot: layout
 	klayout -zz -r layout/plot.py
 
+venv: $(VENV)/stamp
+
+# a Debian python3 refuses a system-wide pip install, so the packages go into a venv of their own
+$(VENV)/stamp: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the benches' post scripts call python3, which must be the venv's
+signoff prbs-plot crossed-corners ramp-1ms plots: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration, then the open items; a FAIL or ERROR verdict stops make
-signoff: all
+signoff: all venv
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -43,13 +71,40 @@ signoff: all
 	exit $$status
 
 # typical-corner PRBS through the whole macro, and a plot of its packets
-prbs-plot: all
+prbs-plot: all venv
 	signoff sim signoff/goose.toml prbs --corner tt --out build/prbs_tt
 	$(PYTHON) measure/plot_prbs.py build/prbs_tt/spec/prbs/tt/prbs.dat doc/prbs_tt.png
 
 # crossed corners, outside CI: about 45 minutes on two cores
-crossed-corners: all
+crossed-corners: all venv
 	signoff run corners/crossed.toml -j 2 --out build/crossed
+
+# 1 ms vdd ramp through the whole macro, outside CI: about an hour on three cores. A failed row
+# still gets its record written, and the record script then exits non-zero.
+RAMP_RUN := signoff run corners/records.toml -j 3 --out build/records/ramp_1ms
+ramp-1ms: all venv
+	-nice $(RAMP_RUN)
+	$(PYTHON) measure/ramp_record.py build/records/ramp_1ms doc/ramp_1ms.rst "$(RAMP_RUN)"
+
+# the datasheet's plots, from runs of the CI benches: about 30 minutes on two cores
+plots: all venv
+	signoff sim signoff/goose.toml vdd_sweep -j 2 --out build/records/vdd_sweep
+	signoff sim signoff/goose.toml pulse --corner tt --samples 0 -j 2 --out build/records/pulse_tt
+	signoff sim signoff/goose.toml bod --samples 30 -j 2 --out build/records/bod
+	signoff sim signoff/goose.toml wake --corner tt -j 2 --out build/records/wake_tt
+	$(PYTHON) measure/plot_charge_vdd.py doc/charge_vdd.png $(addprefix build/records/vdd_sweep/spec/vdd_sweep/,tt ss_cold ff_hot)
+	$(PYTHON) measure/plot_pulse.py build/records/pulse_tt/spec/pulse/tt/pulse_anode.dat doc/pulse_tt.png
+	$(PYTHON) measure/plot_bod.py doc/bod_trips.png build/records/bod/spec/bod tt ss_cold ff_hot
+	$(PYTHON) measure/plot_wake.py build/records/wake_tt/spec/wake/tt/wake.dat doc/wake_tt.png
+
+# a whole PRBS7 period on the real-number model at each corner, outside CI: about two minutes
+# on two cores. A failed row still gets its record written, and the record script then exits non-zero.
+.PHONY: model-prbs127
+MODEL_PRBS_RUN := signoff sim corners/model_records.toml model_prbs127 -j 2 --out build/records/model_prbs127
+model-prbs127: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+model-prbs127: all venv
+	-$(MODEL_PRBS_RUN)
+	$(PYTHON) measure/model_record.py build/records/model_prbs127/spec/model_prbs127 doc/model_prbs127.txt
 
 emitter-iv:
 	cd bench && ngspice -b amled_iv.spice | grep -E '^i'

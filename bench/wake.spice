@@ -1,8 +1,7 @@
-goose_tx wake from a long power-down and from a two-clock one
+goose_tx wake from a long power-down, by data through the sleep controller, and from a two-clock power-down
 .include ../spice/goose_tx.spice
 .include amled.spice
-.include encoder.spice
-.include encoder_run.spice
+.include logic.spice
 
 .param vdd=3.3 vddl=1.8 vbias=8.0
 
@@ -13,9 +12,26 @@ vvbias vbias 0 {vbias}
 vvref vref_src 0 1.2
 rvref vref_src vref 10k
 
-* power-down until 1 us, then two clocks of it at 7 us
-vpd pd_src 0 pwl(0 {vddl} 1u {vddl} 1.0001u 0 7u 0 7.0001u {vddl} 7.025u {vddl} 7.0251u 0)
-xbuf_pd pd_src 0 0 logic logic pd sky130_fd_sc_hd__buf_2
+* 80 MHz clock and encoder reset on the logic supply
+vclk clk_src 0 pulse(0 {vddl} 0 100p 100p 6.15n 12.5n)
+rclk clk_src clk 50
+vrstn rstn_src 0 pwl(0 0 50n 0 50.1n {vddl})
+rrstn rstn_src rst_n 1k
+rvref_ok logic vref_ok 1k
+
+* data wake
+* valid falls once the first wake has sent its first bits even at ss_cold,
+* so the controller raises pd two idle bits later, and valid returns
+* after that
+vvalid valid_src 0 pwl(0 {vddl} 2.9u {vddl} 2.9001u 0 3.3u 0 3.3001u {vddl})
+rvalid valid_src valid 1k
+
+xlogic clk rst_n ready valid vref_ok in rst take pd_logic data logic 0 goose_logic_stim
+
+* bench power-down until 1 us, and for two clocks at 5.2 us, on top of the
+* controller's pd
+vpd pd_src 0 pwl(0 {vddl} 1u {vddl} 1.0001u 0 5.2u 0 5.2001u {vddl} 5.225u {vddl} 5.2251u 0)
+xor_pd pd_src pd_logic 0 0 logic logic pd sky130_fd_sc_hd__or2_2
 
 xdut in rst pd ready vref anode vdd vddl 0 goose_tx
 xled anode vbias amled
@@ -23,8 +39,8 @@ xled anode vbias amled
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(ready) v(in) i(v.xled.vaval)
-tran 50p 13u
+save v(pd) v(ready) v(in) v(valid) v(pd_logic) i(v.xled.vaval)
+tran 50p 7.1u
 wrdata wake.dat v(pd) v(ready) v(in) i(v.xled.vaval)
 .endc
 .end

@@ -1,11 +1,37 @@
 GOOSE datasheet
 ===============
 
-GOOSE drives a reverse-biased avalanche-mode LED with a fixed charge per bit, in two-level
-pulse-position modulation at 10 Mb/s. The emitter cathode is tied to VBIAS off the macro and its anode
-to the anode pin. Between pulses the anode is held at vdd, where the emitter sees VBIAS - vdd and stays
-below its 6.0 V breakdown. A pulse on in switches the anode onto a discharged quench capacitor, and the
-emitter avalanches until the anode has returned to VBIAS - 6.0 V.
+GOOSE is the transmit side of a monolithic optocoupler on SKY130. It fires a reverse-biased
+avalanche-mode LED (the emitter) with a fixed charge per bit, in two-level pulse-position modulation
+(2-PPM) at 10 Mb/s, and powers down between bursts.
+
+The charge is set by a self-quenched capacitive driver. Between pulses the emitter anode is held at
+vdd, so the emitter sees VBIAS - vdd and stays below its 6.0 V breakdown. A pulse on in closes a
+transmission gate from the anode onto a quench capacitor CQ that a clearing NMOS has discharged. The
+anode collapses by charge sharing, the emitter avalanches, and its own current charges CQ until the
+anode has returned to VBIAS - VBR, where the avalanche stops by itself. Each bit then carries
+
+    Q = CQ (VBIAS - VBR) - Cp (vdd - VBIAS + VBR)
+
+whatever the series resistance of the emitter. CQ is the 2 pF MIM capacitor with the switch-side
+parasitic, and Cp is every capacitance on the anode, the emitter junction included. Three level
+shifters take in, rst and pd from 1.8 V logic. A beta-multiplier bias feeds a brown-out detector
+that compares a divided vdd with vref, and the macro enables the driver only while vdd is above the
+trip, vddl and vref are present and pd is low. ready reports that state to the logic. A SystemVerilog
+encoder and sleep controller drive in, rst and pd, and a real-number model of the macro serves chip
+simulations.
+
+.. figure:: pulse_tt.png
+
+   Anode voltage and emitter current over one bit at tt (pulse bench, extracted driver).
+
+The driver core, with the four MIM units, the switches and their gate drivers, is drawn as a hard
+layout. Every figure below states whether it comes from the extracted driver, a schematic or the
+real-number model.
+
+.. figure:: goose_driver.png
+
+   Layout of goose_driver.
 
 Pins
 ----
@@ -24,23 +50,23 @@ Pins
    * - rst
      - input
      - vddl
-     - Reset release. Low turns the anode reset on while the macro is ready. High between bursts.
+     - Reset release. Low turns the anode reset on while the macro is enabled. High between bursts.
    * - pd
      - input
      - vddl
-     - Power-down, active high. Bias, divider and comparator are off.
+     - Power-down, active high. Bias, divider and comparator are off, and ready is low.
    * - ready
      - output
      - vddl
-     - High when enabled, vddl present and vdd above the brown-out trip.
+     - High when enabled, with vddl and vref present and vdd above the brown-out trip.
    * - vref
      - input
      - 1.2 V
-     - Reference from the chip bandgap, for the brown-out detector.
+     - Reference from the chip bandgap, for the brown-out detector. Loaded by a gate only.
    * - anode
      - inout
      - 0 to vdd
-     - Emitter anode.
+     - Emitter anode. The emitter cathode is tied to VBIAS off the macro.
    * - vdd
      - supply
      - 3.0 to 3.6 V
@@ -67,137 +93,567 @@ Operating conditions
    * - vddl
      - 1.62 to 1.98 V
    * - VBIAS (emitter cathode)
-     - 7.5 to 8.5 V, applied as below
+     - 7.5 to 8.5 V, applied and removed as in Sequencing
+   * - vref
+     - 1.2 V within 1 %, settled before pd is released
+   * - Emitter
+     - 6.0 V breakdown, 1.45 kohm above breakdown, 0.10 pF junction at 6 V
    * - Temperature
      - -40 to 125 C
+
+The characteristics are given at three corners. tt is typical process at 3.3 V, 1.8 V and 25 C.
+ss_cold is slow process with high resistors and capacitors at 3.0 V, 1.62 V and -40 C. ff_hot is
+fast process with low resistors and capacitors at 3.6 V, 1.98 V and 125 C. VBIAS is 8.0 V at every
+corner.
 
 Sequencing
 ----------
 
-The following order must be kept, because the emitter is forward-biased by the anode hold when VBIAS
-is low, and reaches breakdown while held when vdd is low.
+Power-up
+   vddl and vdd are applied with pd high. pd is released only after vref has settled, because the
+   detector compares a divided vdd with vref and a reference that is still rising lets ready rise
+   far below the trip. The sleep controller holds pd high while its vref_ok input is low, and the
+   host raises vref_ok only once vref is within 1 % of 1.2 V. While vdd ramps, the detector holds
+   ready low and no pulse is fired below the rising trip, with the pins toggling (10 us ramp bench,
+   and the 1 ms ramp record in Records).
 
-1. vddl and vdd are applied, with pd high.
-2. pd is released only after vref has settled. The brown-out detector compares a divided vdd with vref,
-   so a reference that is still rising lets ready go high far below the trip.
-3. VBIAS is applied only after ready has first gone high. Until then VBIAS may rest at 0 V or float.
-   It may stay applied in power-down.
-4. The first burst is sent once VBIAS has settled. While VBIAS still rises the emitter stays in
-   avalanche after a pulse, because CQ is charged at CQ dVBIAS/dt (about 8 uA at 4 V/us).
-5. VBIAS is removed before vdd falls below 2.5 V.
+VBIAS absent
+   VBIAS is applied only after ready has first gone high, and until then it may rest at 0 V or
+   float. It may stay applied in power-down. With rst high, as the encoder holds it outside a burst,
+   only the keeper current flows forward through the emitter (0.08 to 0.10 uA). A burst sent with
+   VBIAS absent drives the emitter forward through the reset PMOS, 0.75 to 1.06 mA during its reset
+   windows. The first burst is sent once VBIAS has settled. While VBIAS still rises the emitter stays
+   in avalanche after a pulse, because CQ is charged at CQ dVBIAS/dt (about 8 uA at 4 V/us).
 
-rst must be held high between bursts, as the encoder does, so that the reset PMOS is off and only the
-anode keeper (0.08 to 0.10 uA, vbias_late bench) flows forward while VBIAS is absent. A burst opens
-with rst low for at least T/2 before its first in, and rst rises at least half a bit after its last
-frame. A burst sent with VBIAS absent drives the emitter forward through the reset PMOS, 0.75 to
-1.06 mA, during its reset windows.
+Late reference
+   With vref settling 8 us into a 10 us vdd ramp and pd released at 9 us, no pulse and no ready come
+   before the rising trip at any corner (ramp_vref bench).
 
-After every power-down, ready must have gone low before pd is released again, so that the brown-out
-decision is taken afresh.
+Reference lost or returning
+   The trips scale with vref, 2.85 V times vref / 1.2 V at tt, so a reference more than 1 % low moves
+   the falling trip toward the bottom of its range, and below 1.18 V it lies under 2.80 V. A reference
+   sense in the detector holds ready low while vref is under 0.64 V (ff_hot) to 0.91 V (ss_cold), and
+   power-down sets it, so ready and emission stop within 28 to 50 ns of vref passing that level and no
+   ready comes with vref at 0 V (vref_loss bench). Between that level and 1.2 V the macro cannot tell a
+   low reference from a low vdd. When vref returns with pd already low, the comparator decides on the
+   reference behind its 0.22 to 0.31 us filter, and at vdd 2.7 V ready is then high for 0.73 to 1.0 us
+   and 8 to 10 packets are sent (vref_return bench, missed and listed). The sleep controller therefore
+   raises pd on every clock on which vref_ok reads low, mid-burst too, and releases it only once
+   vref_ok is back.
 
-Supply loss
------------
+Power-down
+   After every power-down, ready must have gone low before pd is released again, so that the
+   brown-out decision is taken afresh. A power-down of two clocks is enough, because pd resets the
+   comparator's hysteresis state.
 
-Below the falling trip ready is low and no pulse is fired. On a collapse of vdd from 3.3 to 1.0 V in
-200 ns, ready falls 133 to 168 ns after vdd passes 2.95 V (collapse bench). Below about 2 V a detector
-that needs no bias holds ok and ready low. After a collapse ready returns only once vdd has passed the
-rising trip and the comparator has decided afresh.
+vddl loss
+   When vddl is lost, ok falls, the in shifter is forced to fire low, the rst shifter to hold high,
+   and ready is pulled low from the vdd side. On its return ready rises once vddl is above 1.15 to
+   1.42 V, where the shifters switch within a few ns. On a slow fall of vddl the shifters are forced
+   only once vddl is below 0.57 to 0.98 V, so the host must not send while vddl is under its range.
 
-If VBIAS is not removed when vdd collapses, no circuit in the macro can stop the emission, because the
-PMOS drains clamp the anode above the collapsed vdd. The emitter then carries (VBIAS - VBR - V_anode) /
-1.45 kohm. With VBIAS at 8.0 V and vdd at 1.0 V this is 30 uA at ss_cold, 69 uA at tt and 143 uA at
-ff_hot, with the anode at 1.96, 1.90 and 1.79 V (schematic, a deck that is not kept).
+Supply dip and collapse
+   Below the falling trip ready is low and no pulse is fired. A dip of vdd to 2.6 V in mid-burst
+   stops the emission within two bits and the burst recovers after it. On a collapse of vdd from 3.3
+   to 1.0 V in 200 ns, ready falls 133 to 168 ns after vdd passes 2.95 V. Below about 2 V a detector
+   that needs no bias holds ok and ready low. After a collapse ready returns only once vdd has passed
+   the rising trip and the comparator has decided afresh.
 
-When vddl is lost, ok falls, the in shifter is forced to fire low and the rst shifter to hold high, and
-ready is pulled low from the vdd side. On its return ready rises once vddl is above 1.15 to 1.42 V
-(vddl_loss bench), where the shifters switch within a few ns. On a slow fall of vddl the shifters are
-forced only once vddl is below 0.57 to 0.98 V, so a host must not send while vddl is under its range.
+VBIAS at supply loss
+   VBIAS is removed before vdd falls below 2.5 V, where the held emitter sees VBIAS - vdd at its
+   breakdown. If VBIAS is not removed when vdd collapses, no circuit in the macro can stop the
+   emission, because the PMOS drains clamp the anode above the collapsed vdd. The emitter then
+   carries (VBIAS - VBR - V_anode) / 1.45 kohm. With VBIAS at 8.0 V and vdd at 1.0 V this is 30 uA at
+   ss_cold, 69 uA at tt and 143 uA at ff_hot, with the anode at 1.96, 1.90 and 1.79 V (schematic, a
+   deck that is not kept).
 
 One bit
 -------
 
-A bit lasts eight periods T of an 80 MHz clock. Bit 0 fires in the first half and bit 1 in the second.
-In the half that fires, rst rises at T/2, in rises at T, and both fall at 4T, the end of the half. In the
-other half both stay low. The charge of a bit is the emitter current integrated over the in window at
-the pin.
+A bit lasts 100 ns, eight periods T of the 80 MHz clock. Bit 0 fires in the first half of its frame
+and bit 1 in the second. In the half that fires, rst rises half a clock in, in rises one clock in,
+and both fall at the end of the half. In the other half both stay low. The charge of a bit is the
+emitter current integrated over the in window at the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Bit 0
+     - Bit 1
+   * - rst rises (reset PMOS off)
+     - 6.25 ns
+     - 56.25 ns
+   * - in rises (switch closes)
+     - 12.5 ns
+     - 62.5 ns
+   * - in and rst fall
+     - 50 ns
+     - 100 ns
+
+The in window is 37.5 ns, and the emitter current falls below 10 uA within it (quench time in
+Characteristics). Two pulses can fall in adjacent halves (bit 1, then bit 0), where rst is low for
+T/2 between the windows, and the anode and CQ are restored in that time. Outside a burst rst is
+high and in low, so the reset PMOS is off and a weak keeper alone holds the anode. A burst opens
+with rst low 1.5 clocks before its first in window, and rst rises 4.5 clocks after its last frame,
+so the anode is restored before the keeper takes over.
+
+Logic
+-----
+
+The encoder turns data and valid into in and rst at 80 MHz. ready passes two flip-flops, and a bit
+is taken only while the synchronised ready is high. When ready falls, every frame register is
+cleared at once, so in falls and rst rises without waiting for the clock. rst is also high in reset
+and before the first ready.
+
+The sleep controller drives pd by the following rules. The synchronised ready and vref_ok each pass
+two flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - pd
+   * - Reset (rst_n low)
+     - High, with a wake pending
+   * - vref_ok low
+     - Raised on the next clock, mid-burst too, and held
+   * - After reset, vref_ok high and the synchronised ready low
+     - Released without data (the pending wake)
+   * - Enabled, ready high and valid low for IDLE_BITS bits (IDLE_BITS times 8 clocks)
+     - Raised
+   * - Powered down, valid high, vref_ok high and the synchronised ready low
+     - Released
+   * - Enabled with ready low (after a wake, or in a brown-out)
+     - Held low, and no idle bit is counted
+
+IDLE_BITS is a parameter, 8 by default and at least 2, because the last frame and the quiet clocks
+after it take up to 15 clocks from the fall of valid. pd is released only once ready has fallen, so
+every wake starts from a fresh brown-out decision. Through a brown-out the macro stays enabled, so
+that ready returns by itself once vdd is back, and it draws the enabled idle current meanwhile.
+
+goose_tx_logic holds the encoder and the sleep controller. It is synthesised for sky130_fd_sc_hd at
+1.8 V by the stock OpenROAD flow (``make flow``), timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 %
+derate. The kit has no slow library at 1.62 V or 125 C, so the slow corner is taken at 1.60 V and
+100 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 80 MHz clock
+   * - rst_n
+     - input
+     - Reset, active low, asynchronous
+   * - data
+     - input
+     - Bit to send, taken on the clock on which take is high
+   * - valid
+     - input
+     - Data pending. Low for IDLE_BITS bits puts the macro to sleep
+   * - ready
+     - input
+     - The macro's ready
+   * - vref_ok
+     - input
+     - vref within its tolerance, from the host
+   * - in, rst, pd
+     - output
+     - To the macro's pins
+   * - take
+     - output
+     - A bit is taken on this clock
+
+The real-number model (model/goose_tx_model.sv) has the macro's pins, with vdd, vddl, vbias and vref
+as real inputs and the emitter current and the charge of the last pulse as real outputs. It reads its
+parameters from a file named by the plusarg ``+goose_params=FILE``, which ``python3
+measure/model_params.py FILE`` writes from block runs at the corner that signoff gives: CQ with Cs,
+Cp and R_TG from the extracted driver, the emitter's breakdown, resistance and junction capacitance
+from its bench model, the trips, the vddl and reference sense levels, the reference filter and the
+wake and response times. A whole PRBS7 period on the model is kept as a record (``make
+model-prbs127``).
 
 Characteristics
 ---------------
 
-The figures come from ``signoff run signoff/goose.toml`` at the three locked corners with VBIAS at
-8.0 V. The driver is simulated extracted from its layout (capacitance only) and every other block from
-its schematic.
+Unless a row says otherwise, the figures come from ``signoff run signoff/goose.toml`` in CI at tt,
+ss_cold and ff_hot. Min and max are taken over the three corners, and typ is tt. Where the netlist
+reads extracted, goose_driver is simulated from its layout (capacitance only) and every other block
+from its schematic. Schematic means that the bench holds no driver. Model figures come from the
+real-number model, whose parameters are taken from each corner's block runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Bench
-     - tt
-     - ss_cold
-     - ff_hot
+     - Min
+     - Typ
+     - Max
      - Limit
-   * - Charge per bit
-     - pulse
+     - Bench
+     - Netlist
+   * - Charge per bit, VBIAS 8.0 V
+     - 3.17 pC
      - 3.67 pC
      - 4.21 pC
-     - 3.17 pC
      - 3.0 to 4.4 pC
-   * - Emitter current below 10 uA after in rises
      - pulse
+     - extracted
+   * - Charge per bit, 30 mismatch samples a corner
+     - 3.17 pC
+     -
+     - 4.21 pC
+     - 3.0 to 4.4 pC
+     - pulse
+     - extracted
+   * - Charge per bit at both temperature ends of each corner
+     - 3.16 pC (ff, -40 C)
+     -
+     - 4.24 pC (ss, 125 C)
+     - 3.0 to 4.4 pC
+     - pulse
+     - extracted
+   * - Charge change across vdd 3.0 to 3.6 V
+     - 2.98 %
+     - 3.28 %
+     - 3.63 %
+     - 5 % (stretch)
+     - vdd_sweep
+     - extracted
+   * - Emitter current below 10 uA after in rises
+     - 16.2 ns
      - 18.4 ns
      - 22.0 ns
-     - 16.4 ns
      - 30 ns
+     - pulse
+     - extracted
+   * - The same at VBIAS 7.5 and 8.5 V
+     - 14.9 ns
+     -
+     - 22.2 ns
+     - 30 ns
+     - pulse
+     - extracted
+   * - The same at both temperature ends of each corner
+     - 15.1 ns
+     -
+     - 23.1 ns (ss, 125 C)
+     - 30 ns
+     - pulse
+     - extracted
    * - Anode capacitance Cp, emitter excluded
-     - parasitics
+     - 98 fF
      - 102 fF
      - 104 fF
-     - 98 fF
-     -
-   * - Switch-side capacitance Cs
+     - 200 fF
      - parasitics
-     - 55 fF
-     - 56 fF
-     - 56 fF
+     - extracted
+   * - Switch-side capacitance Cs
+     - 55.2 fF
+     - 55.2 fF
+     - 56.1 fF
+     - 60 fF
+     - parasitics
+     - extracted
+   * - Quench capacitance CQ, MIM and Cs
+     - 1.70 pF
+     - 1.93 pF
+     - 2.17 pF
      -
-   * - Falling brown-out trip, 30 samples
-     - bod
-     - 2.834 to 2.873 V
-     - 2.831 to 2.869 V
-     - 2.838 to 2.876 V
+     - parasitics
+     - extracted
+   * - Falling brown-out trip, 30 mismatch samples a corner
+     - 2.831 V
+     - 2.852 V (tt mean)
+     - 2.876 V
      - 2.80 to 2.95 V
-   * - Power-down release to ready
-     - wake
-     - 0.44 to 0.69 us
-     - 1.14 to 1.47 us
-     - 0.25 to 0.43 us
+     - bod
+     - schematic
+   * - Rising brown-out trip, the same samples
+     - 2.900 V
+     - 2.915 V (tt mean)
+     - 2.945 V
+     - 2.97 V at mean + 3 sigma (2.943 V at tt)
+     - bod
+     - schematic
+   * - Hysteresis, the same samples
+     - 49 mV
+     - 62 mV (tt mean)
+     - 84 mV
+     - 40 to 90 mV (stretch)
+     - bod
+     - schematic
+   * - Comparator response at 20 mV overdrive, falling
+     - 173 ns
+     - 222 ns
+     - 264 ns
+     - 100 ns (missed)
+     - bod_response
+     - schematic
+   * - Comparator response at 20 mV overdrive, rising
+     - 343 ns
+     - 408 ns
+     - 466 ns
+     - 100 ns (missed)
+     - bod_response
+     - schematic
+   * - Bias start-up to 90 % after pd falls
+     - 0.112 us
+     - 0.126 us
+     - 0.126 us
      - 5 us
+     - startup
+     - schematic
+   * - pd release to ready, long power-down
+     - 0.25 us
+     - 0.44 us
+     - 1.14 us
+     - 5 us
+     - wake
+     - extracted
+   * - pd release to ready, two-clock power-down
+     - 0.43 us
+     - 0.69 us
+     - 1.47 us
+     - 5 us
+     - wake
+     - extracted
+   * - pd release to ready, wake by data through the sleep controller
+     -
+     - 0.56 us
+     -
+     - 5 us
+     - wake, ``signoff sim signoff/goose.toml wake --corner tt``
+     - extracted
    * - Enabled idle vdd current
+     -
+     - 5.75 uA
+     -
+     - 15 uA at tt
      - idle
-     - 5.5 uA
-     -
-     -
-     - 15 uA
-   * - Power-down current, vdd and vddl
-     - pd
-     -
-     -
-     - up to 0.144 uA
-     - 0.5 uA
-   * - Forward current with VBIAS absent, rst high
-     - vbias_late
-     - 0.097 uA
+     - extracted
+   * - Power-down current, vdd and vddl, VBIAS at 0 V
      - 0.082 uA
+     - 0.097 uA
+     - 0.144 uA
+     - 0.5 uA
+     - pd
+     - extracted
+   * - Power-down current, VBIAS at 8.0 V or floating
+     - 0.0003 uA
+     - 0.0004 uA
+     - 0.047 uA
+     - 0.5 uA
+     - pd
+     - extracted
+   * - Forward emitter current, ready high and VBIAS at 0 V or ramping
+     - 0.082 uA
+     - 0.097 uA
      - 0.104 uA
-     -
-   * - vdd energy per bit at 10 Mb/s
+     - 1 uA
+     - vbias_late
+     - extracted
+   * - Bit errors of a 16-bit PRBS
+     - 0
+     - 0
+     - 0
+     - 0
      - prbs
-     - 12.8 pJ
+     - extracted
+   * - vdd energy per bit at 10 Mb/s
+     - 9.62 pJ
+     - 12.78 pJ
+     - 17.34 pJ
+     - 8 pJ at tt (stretch, missed)
+     - prbs
+     - extracted
+   * - Errors around a dip of vdd to 2.6 V in 200 ns and over 2 us
+     - 0
+     - 0
+     - 0
+     - 0
+     - dip
+     - extracted
+   * - ready fall after vdd passes 2.95 V, collapse to 1.0 V in 200 ns
+     - 133 ns
+     - 133 ns
+     - 168 ns
+     - two bits (200 ns)
+     - collapse
+     - extracted
+   * - vddl at which ready returns after a loss of vddl
+     - 1.15 V
+     - 1.33 V
+     - 1.42 V
      -
+     - vddl_loss
+     - extracted
+   * - Early events on a 10 us vdd ramp, VBIAS at 0 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - ramp
+     - extracted
+   * - vdd at which ok rises on that ramp
+     - 3.00 V
+     - 3.02 V
+     - 3.02 V
+     - 2.97 V (missed)
+     - ramp
+     - extracted
+   * - Early events on a 1 ms vdd ramp, VBIAS at 0 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - ramp_1ms, ``make ramp-1ms``
+     - extracted
+   * - vdd at which ok rises on that ramp
+     - 2.918 V
+     - 2.919 V
+     - 2.921 V
+     - 2.97 V
+     - ramp_1ms, ``make ramp-1ms``
+     - extracted
+   * - ready and emission stopped after vref passes the reference sense level
+     - 27.9 ns
+     - 37.9 ns
+     - 50.1 ns
+     - two bits (200 ns, own row)
+     - vref_loss
+     - extracted
+   * - Packets and ready intervals with vref at 0 V and pd released
+     - 0
+     - 0
+     - 0
+     - 0 (own row)
+     - vref_loss
+     - extracted
+   * - Reference sense level, falling and rising
+     - 0.639 and 0.674 V
+     - 0.791 and 0.822 V
+     - 0.906 and 0.935 V
+     - rising at most 1.0 V (own row)
+     - model
+     - schematic
+   * - ready high at vdd 2.7 V while vref returns, pd released
+     - 727 ns
+     - 848 ns
+     - 998 ns
+     - 0 (own row, missed)
+     - vref_return
+     - extracted
+   * - Model charge per bit
+     - 3.187 pC
+     - 3.684 pC
+     - 4.214 pC
+     - 3.0 to 4.4 pC (own row)
+     - model
+     - model
+   * - Model charge per bit against the extracted transistors, worst of five pulses
+     - 0.350 %
+     - 0.391 %
+     - 0.391 %
+     - 5 %
+     - model
+     - model
+   * - Falling trip that the model takes from the brown-out run
+     - 2.848 V
+     - 2.851 V
+     - 2.854 V
+     - 2.80 to 2.95 V (own row)
+     - model
+     - schematic
+   * - Encoder bench failures around the model, 120 bits with brown-out and vref_ok steps
      -
-     - 8 pJ (stretch)
+     - 0
+     -
+     - 0
+     - encoder_bench
+     - logic and model
+   * - Unknown outputs after reset, clock running and stopped
+     -
+     - 0
+     -
+     - 0
+     - encoder_reset
+     - logic
+   * - Routing, DRC and antenna violations
+     -
+     - 0
+     -
+     - 0
+     - encoder_flow
+     - logic, routed
+   * - Setup and hold slack, slow and fast library corners with a 5 % derate
+     -
+     - 1.22 and 0.101 ns
+     -
+     - at least 0
+     - encoder_flow
+     - logic, routed
 
-The charge at both temperature ends of each corner lies between 3.16 pC (ff, -40 C) and 4.24 pC
-(ss, 125 C). The power-down current is largest with VBIAS at 0 V, where the anode keeper forward-biases
-the emitter with about 0.1 uA.
+The rising trip seen on the 10 us ramp lies above the trip of the slow bod bench, because the
+comparator latch lags by 100 to 300 ns on a 0.33 V/us ramp, and at ss_cold ok rises only once vdd has
+stopped at 3.0 V. On the 1 ms ramp ok rises at 2.918 to 2.921 V, inside the spread of the bod bench's
+rising trip. That ramp toggles the pins in bursts of 2 us every 20 us and without a break from
+760 us, and is kept in the 1 ms supply ramp record. The power-down current is largest with VBIAS at 0 V, where the anode keeper
+forward-biases the emitter with about 0.1 uA. The vdd energy per bit includes the idle current of the
+bias and detector over the burst.
+
+.. figure:: charge_vdd.png
+
+   Charge per bit against vdd at the three corners (vdd_sweep bench, extracted driver). The dashed
+   lines are the limits.
+
+.. figure:: bod_trips.png
+
+   Falling and rising brown-out trips of 30 mismatch samples at each corner (bod bench, schematic).
+   The dashed lines are the falling-trip limits and the 2.97 V ceiling of the rising trip.
+
+.. figure:: wake_tt.png
+
+   pd, ready, in and the emitter current over the wake bench at tt (extracted driver). pd is
+   released at 1 us, raised by the sleep controller after two idle bits and released again by new
+   data once ready has fallen, and held high for two clocks at 5.2 us.
+
+.. figure:: prbs_tt.png
+
+   Emitter current of a 16-bit PRBS at tt through the whole macro (``make prbs-plot``).
+
+Records
+-------
+
+Runs too long for CI are make targets whose results are kept in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Run
+     - Content
+   * - ``make ramp-1ms``
+     - ``signoff run corners/records.toml``, tt, ss_cold and ff_hot
+     - 1 ms vdd ramp through the whole macro with VBIAS grounded and the pins toggling, kept in the
+       1 ms supply ramp record
+   * - ``make crossed-corners``
+     - ``signoff run corners/crossed.toml``, eight crossings
+     - The short benches at crossed process, temperature and passive corners, kept in the design notes
+   * - ``make plots``
+     - ``signoff sim signoff/goose.toml`` of vdd_sweep, pulse, bod (30 samples) and wake
+     - The plots of this datasheet
+
+Open items
+----------
+
+The rows that are missed or not built stand on the project's list of open items with their best
+figures. For the integrator the relevant ones are the rising trip seen on the 10 us ramp (3.00 to
+3.02 V against 2.97 V), the comparator response (173 to 466 ns against the plan's 100 ns), the vdd
+energy per bit (12.8 pJ at tt against 8 pJ), a collapse to 1.45 to 1.65 V at ss_cold that lowers
+ready only after 221 to 278 ns, the late start of the bias on slow power-ups at cold corners, and
+ready at vdd 2.7 V while vref returns with pd released (Reference lost or returning).

@@ -115,10 +115,28 @@ Comparator response slower than the plan's budget
    loads or more current do not fit the matching and the 2.5 uA comparator budget, which is used up at
    ff_hot (2.499 uA). The response rows stay on the list of open items.
 
+   A third attempt, run in a copy of the tree on the schematic blocks and not adopted, replaces the
+   cross-coupled loads by plain diode loads and takes the hysteresis from the divider: a PMOS driven by
+   the inverted output shorts a 37 kohm piece at its top while bod_ok is high, which gives 53 to 58 mV
+   at every corner. The output node is pulled up by twice the right-hand current and down by twice the
+   left-hand one, built from whole load units, and the tail is doubled to 3 uA. The response is 74 to
+   90 ns falling and 59 to 73 ns rising over the three corners, the falling trip stays at 2.827 to
+   2.878 V over 30 samples and the rising trip at mean + 3 sigma at 2.946 V at most. The comparator
+   then draws about 4.6 uA against the plan's 2.5 uA, and the idle current at tt rises from 5.75 to
+   7.88 uA. It is not adopted yet because it changes the plan (hysteresis and comparator budget), which
+   needs its own review, and because the whole-macro benches (wake, dip, collapse, prbs) and the model
+   bench were not run on it. Two of its own failures are kept here: output mirrors of unequal device
+   shapes put both trips 80 mV high, and a PMOS mirror at l of 1 gave a trip sigma of 37 mV.
+
 Rising trip late on the 10 us ramp
    ok rises at 3.023 V at tt on the ramp bench, 0.11 V above the rising trip, and at ss_cold only once
    vdd has stopped at 3.0 V. The latch lags 100 to 300 ns on a 0.33 V/us ramp, and at cold corners
-   the bias starts late. The ramp_trip row is missed and listed.
+   the bias starts late. The ramp_trip row is missed and listed. The third comparator attempt above
+   brings it to 2.946 V at tt and 2.948 V at ff_hot, but at ss_cold ok still rises only at 3.000 V: a
+   reduced deck of bias, detector and control shows the start-up branch kicking at vdd of about 1.5 V,
+   where the core cannot yet run at -40 C, and then letting go, so ib builds only about 0.9 us after
+   vdd has stopped. The rising trip seen approaches the trip of the slow bod bench as the ramp slows:
+   3.02 V on the 10 us ramp, 2.935 V on a 100 us trial ramp and 2.918 to 2.921 V on the 1 ms record.
 
 Collapse not seen by a starved comparator
    On a fall of vdd from 3.3 to 1.0 V in 200 ns ok and ready stayed high for the whole 2 us, because
@@ -132,6 +150,27 @@ Collapse not seen by a starved comparator
    the coupling capacitor a 200 ns fall was caught only near 0 V. A static replica drew 72 to 226 nA.
    Falls in 200 ns to 1.45 to 1.65 V at ss_cold still take 221 to 278 ns (a deck that is not kept),
    which is on the list of open items.
+
+Reference absent
+   With vref at 0 V the divider tap always beat the reference input of the pair, so bod_ok was high at
+   any vdd and the macro became ready 64 ns after pd was released (tt). The parameter runs of the model
+   found it. goose_bod now has a reference sense: an NMOS gated by vref pulls against a 0.2 uA copy of
+   ib, with 0.1 uA more while the sense is set for about 30 mV of hysteresis. It is set in power-down,
+   and while it is set it holds the hysteresis state and the comparator output low, so bod_ok must be
+   decided afresh. The levels are 0.79/0.82 V at tt, 0.91/0.94 V at ss_cold and 0.64/0.67 V at ff_hot,
+   above the 0.60, 0.75 and 0.45 V below which the falling trip stops following vref. The enabled idle
+   current rose from 5.46 to 5.75 uA (tt).
+
+Reference sense slowing the comparator
+   The first sense had separate 1 um pull-downs on the comparator's right node and its output, and their
+   junctions slowed the response by 1 to 6 ns (472.2 against 465.7 ns rising at ss_cold). The existing
+   power-down pull-downs are now gated by the sense instead, which keeps the power-down reset because the
+   sense is set in power-down.
+
+Reference sense read low on a fast edge
+   At small overdrive the 0.2 uA load moves the sense node slowly, so a 100 ns vref edge reads the
+   falling level 40 to 50 mV low (0.755 against 0.791 V at tt). The rows on the levels take them from a
+   0.02 V/us block run inside the model bench.
 
 Level shifter
 -------------
@@ -218,6 +257,60 @@ Packet during the VBIAS ramp
 Frame in flight at a collapse
    The collapse measurement counted the frame in flight when VBIAS starts to fall as an unframed
    packet. That frame is now framed and not judged, and a test covers it.
+
+Logic and model
+---------------
+
+Idle count from the release of pd
+   The first sleep controller counted idle clocks from the release of pd. After a wake with no data, pd
+   rose again after 0.8 us, before ready (up to 1.47 us at ss_cold), so the host never saw ready and could
+   not apply VBIAS. Idle clocks now count only while the synchronised ready is high, so the macro sleeps
+   IDLE_BITS bits after its first ready and stays enabled through a brown-out.
+
+Flow slack without the derate
+   The stock flow writes its stage SDC files without ``set_timing_derate``, so its own final slack has
+   no 5 % derate. flow/slack.tcl times 6_final.odb with its SPEF again against the project's SDC, one
+   library corner at a time, and the rows judge those slacks. The flow's repair itself runs without the
+   derate.
+
+Library corners of the flow
+   The kit has no slow sky130_fd_sc_hd library at 1.62 V or 125 C. The slow corner is ss_100C_1v60,
+   below the 1.62 V floor of vddl, and the fast corner ff_n40C_1v95.
+
+DRC threads in the flow
+   The kit's KLayout deck for the flow sets four threads, and the flow's ``make drc`` after an RTL change
+   silently reruns the whole flow. flow/run.py uses a copy of the deck with two threads under build/flow
+   and always starts from an empty build/flow.
+
+Model charge low by 2 %
+   Cp, CQ and R_TG first came from the small-signal method of the parasitics bench, with the switch held.
+   Put through the charge equation they gave 3.594 pC at tt against 3.670 to 3.684 pC on the extracted
+   driver, 1.8 to 2.6 % low over the corners, because the channel charge of the switch and the injection
+   at its gate edges are not in a small-signal capacitance. The parameter runs now step between the
+   states that a pulse starts and ends in. Cp comes from stepping the held anode from vdd to VBIAS - VBR,
+   CQ from closing the switch onto an anode fed from VBIAS - VBR through the emitter resistance, and R_TG
+   from the decay of that current. The model then agrees within 0.35 to 0.39 %.
+
+Trip outside the bench ramp
+   The brown-out bench ramps only across 2.80 to 2.95 V, so it cannot see a trip that a fault moves out of
+   that window. The model's parameter runs first ramp at 10 mV/us down to 2.0 V, then at 0.25 mV/us across
+   40 mV either side of each trip found, and a ramp that never decides is an error.
+
+Wake bench too long
+   The wake bench took 13 us of simulated time with the encoder, one of the longest runs of CI. With the
+   wake by data through the sleep controller and IDLE_BITS of 2 in its wrapper it covers the three
+   releases in 7.1 us.
+
+Whole-macro bench at a 100 ps step
+   A whole-macro deck at a 100 ps maximum step costs about 21 s for each microsecond, and the first
+   vref_loss deck stopped at 3.0 us with a time step too small (tt). vref_loss runs at a 1 ns maximum step.
+   Its charges agree with runs at 0.2 and 0.5 ns within 0.01 pC (tt and ff_hot).
+
+1 ms ramp too long at a 1 ns step
+   A 1 ns step limit gave 185 thousand time points for a 120 us trial ramp (8.6 minutes at tt), so a
+   whole 1 ms corner would have run past an hour. The record runs at a 2 ns limit, which still puts at
+   least 18 points in every 37.5 ns in window, with the pins toggling in 2 us bursts every 20 us and
+   without a break from 760 us. It takes 58 minutes on three cores.
 
 Crossed corners
 ---------------

@@ -8,8 +8,11 @@ below names the test or run that covers it. Figures of R1 to S3 are from the sch
 run signoff/goose.toml`` of the first circuit, except the VBIAS 7.5 V quench of S1, which comes from
 ``signoff sim signoff/goose.toml pulse --corner ss_cold --at vbias=7.5,8.5``. Figures of D1 to D6 come
 from ``signoff sim signoff/goose.toml BENCH --corner tt,ss_cold,ff_hot`` with goose_driver extracted
-from its layout and the other blocks as schematics, unless a row says otherwise. The current figures
-of every row are in the README.
+from its layout and the other blocks as schematics, unless a row says otherwise. V1 was found by the
+parameter runs of the real-number model, and V2 to V5 by a reviewer who had no part in the reference
+sense or the sleep controller and was given them with the requirements and the plan. That reviewer
+worked the cases by hand and by short runs of kept decks on the schematic blocks with the extracted
+driver. The current figures of every row are in the README.
 
 Findings
 --------
@@ -56,9 +59,10 @@ Findings
    * - R6
      - A power-down of one or two clocks leaves bod_ok high, so ready returns on a stale decision.
      - Medium
-     - pd forces bod_ok and the hysteresis state low.
-     - wake bench judges a two-clock power-down: ready falls and returns within 0.22 to 0.71 us. The
-       sleep controller that waits for ready to fall is not built yet and is on the list of open items.
+     - pd forces bod_ok and the hysteresis state low. The sleep controller releases pd only once the
+       synchronised ready reads low.
+     - wake bench judges a two-clock power-down and a wake by data with pd from the sleep controller,
+       and encoder_bench fails when pd is released before ready was seen low (the planted logic fault).
    * - R7
      - vddl lost in mid-burst leaves the level-shifter latches in their state with ok high.
      - Medium
@@ -153,3 +157,53 @@ Findings
      - collapse bench and row: ready falls 133 to 168 ns after vdd passes 2.95 V and no error at any
        corner. Falls to 1.45 to 1.65 V at ss_cold take 221 to 278 ns, which is on the list of open
        items.
+   * - V1
+     - Reference absent. With vref at 0 V the divider tap always beats the reference input of the pair,
+       so the macro becomes ready at any vdd, 64 ns after pd is released at tt.
+     - High
+     - A reference sense in goose_bod, an NMOS gated by vref against a copy of the bias current, holds the
+       comparator's hysteresis state and output low while vref is under 0.64 to 0.91 V and in power-down,
+       so bod_ok is decided afresh once vref is back.
+     - vref_loss bench with rows vref_absent_ready, vref_loss_stop, vref_loss_late_packets,
+       vref_return_charge and vref_loss at every corner: no ready and no packet with vref at 0 V,
+       ready low and emission ended 28 to 50 ns after vref passes the sense level, packets of 3.16 to
+       4.20 pC after its return. The sense levels come from the model bench, with rows on them.
+   * - V2
+     - vref returning with vdd at 2.7 V, below the trip, and pd released. The sense clears on vref itself
+       while the comparator sees vref behind its 0.22 to 0.31 us filter, and below 1.2 V its trip scales
+       with vref, so ready is high for 727 to 998 ns and 8 to 10 packets are sent.
+     - High
+     - None inside the macro, which cannot tell a low reference from a low vdd without a second
+       reference. The sleep controller holds pd high on every clock on which the synchronised vref_ok is
+       low, mid-burst too, and the datasheet ties vref_ok to vref within its tolerance.
+     - encoder_bench drops vref_ok mid-burst and raises valid while it is low (0 failures; the sticky
+       rule of the first controller gives 7). vref_return bench with rows vref_return_ready and
+       vref_return_packets on the macro alone: missed as expected and listed.
+   * - V3
+     - A steady partial reference. Between the sense level and 1.2 V the falling trip is 2.85 V times
+       vref / 1.2, so below 1.18 V it is under 2.80 V, and at 1.0 V a dip to 2.6 V is not stopped.
+     - Medium
+     - None inside the macro. The datasheet makes vref within 1 % of 1.2 V a condition of the trips.
+     - No bench. Hand calculation from the trip scaling that the reviewer measured at fixed vref.
+   * - V4
+     - The model followed vref itself and waited the whole wake time on its return, so it showed no ready
+       in the V2 case where the transistors give 848 ns (tt).
+     - Medium
+     - The model's trips follow a first-order filtered vref, and a decision on the return of vref with
+       pd low takes the comparator's response. Both time constants come from a block run at the corner.
+     - model bench runs the V2 case on the model: 573 to 750 ns against 727 to 998 ns on the
+       transistors. The model still reads 150 to 250 ns short, because it leaves out the comparator's
+       falling response.
+   * - V5
+     - The sleep controller never raises pd while ready is low, because idle bits count only with ready
+       high. In a long brown-out the macro stays enabled.
+     - Low
+     - Intended, so that the macro returns on its own once vdd is back. The datasheet states it. The case
+       of a lost reference is closed by V2.
+     - encoder_bench brown-out step: the burst stops and resumes.
+
+Checked and held in that review: ready falls 2.1 ns after pd rises at ss_cold, so a bit offered on the
+clock after the sleep edge is cleared before it is taken. A 10 us vdd ramp with vref at 0 V and pd low
+from the start gives no ready at tt, ss_cold and ff_hot, with ok at 0.23 V at most. With IDLE_BITS of 2,
+rst returns high 2.5 clocks before pd rises. The shortest power-down that the controller makes lasts
+three clocks, longer than the two-clock case of the wake bench. In power-down vref sees only a gate.

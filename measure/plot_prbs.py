@@ -27,7 +27,7 @@ def plot(source, target, vddl=1.8):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("avalanche current (mA)")
     axis.set_ylim(-0.05, 1.7)
-    axis.set_title("16 PRBS bits at tt, schematic (shaded: the half that must fire)", fontsize=9)
+    axis.set_title("16 PRBS bits at tt, extracted driver (shaded: the half that must fire)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

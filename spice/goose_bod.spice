@@ -58,7 +58,7 @@ XM3 left left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd
 XM4 right right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM5 left right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.52 l=6 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XM6 right left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.52 l=6 ad=0.151 as=0.151 pd=1.62 ps=1.62
-XMNR right pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNR right absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output stage
 * sense is pulled up only by a copy of the right-hand current and down by a slightly
@@ -69,7 +69,7 @@ XM10 mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=
 XM11 sense mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.02 ps=14.02
 XM8 sense left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPM mirror pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNS sense pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNS sense absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * keeper, on while sense is low
 * three long devices gated by the tap hold it to tens of nA at the trip. Together with the
@@ -86,6 +86,25 @@ XMP12 sense_n sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0
 XMN12 sense_n sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP13 bod_ok sense_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN13 bod_ok sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reference sense, absent high while vref lies under about 0.6 to 0.9 V
+* absent is set in power-down and cleared only once the vref nmos sinks its load, so vref
+* sees a gate alone and nothing flows in power-down. while it is set, xmnr and xmns hold the
+* hysteresis state and sense low, so bod_ok stays low and must be decided afresh.
+* loads, 0.2 uA at a fifth of the bias input's w/l, and 0.1 uA more while absent is set for
+* about 30 mV of hysteresis
+XMV1 absent ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMV2 extra ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMV3 absent present extra vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vref nmos, 2 um wide so that it sinks 0.2 uA at 0.64 to 0.91 V, clear of the 1.2 V reference
+* and of the 0.45 to 0.75 V below which the trips stop following vref
+XMV4 absent vref foot vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-down switches, the foot wide enough to move the level by under 10 mV
+XMV5 foot pd_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV6 absent pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* output inverter, minimum size
+XMV7 present absent vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMV8 present absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire load
 C1 tap vss 10f
@@ -105,5 +124,9 @@ C6 sense vss 3f
 C7 bod_ok vss 5f
 * estimated wire load
 C8 ib vss 5f
+* estimated wire load
+C9 absent vss 2f
+* estimated wire load
+C11 present vss 2f
 
 .ends goose_bod

@@ -2,9 +2,14 @@
 
 GOOSE is a SKY130 hard macro for the transmit side of a monolithic optocoupler. It fires a reverse-biased avalanche-mode LED (the emitter) with a fixed charge of about 3.7 pC per bit, in two-level pulse-position modulation (2-PPM) at 10 Mb/s, and sleeps between bursts.
 
-The charge is set by a self-quenched capacitive driver. A reset PMOS holds the emitter anode at vdd between pulses. A pulse switches the anode through a transmission gate (TG) onto a discharged 2 pF MIM quench capacitor, the anode collapses by charge sharing, and the emitter avalanches until its own current has charged the capacitor to VBIAS - VBR. The avalanche then stops by itself, whatever the emitter's resistance, after a charge of CQ (VBIAS - VBR) - Cp (vdd - VBIAS + VBR). A brown-out detector, a beta-multiplier bias and three level shifters surround the driver, and a SystemVerilog encoder turns data into the in and rst pulses.
+The charge is set by a self-quenched capacitive driver. A reset PMOS holds the emitter anode at vdd between pulses. A pulse switches the anode through a transmission gate (TG) onto a discharged 2 pF MIM quench capacitor, the anode collapses by charge sharing, and the emitter avalanches until its own current has charged the capacitor to VBIAS - VBR. The avalanche then stops by itself, whatever the emitter's resistance, after a charge of CQ (VBIAS - VBR) - Cp (vdd - VBIAS + VBR). A brown-out detector with a reference sense, a beta-multiplier bias and three level shifters surround the driver. A SystemVerilog encoder turns data into the in and rst pulses, a sleep controller drives pd, and a real-number SystemVerilog model of the macro serves chip simulations.
 
 ```
+                     goose_tx_logic (sky130_fd_sc_hd, 80 MHz)
+  data, valid --->+-----------------------------+
+  vref_ok ------->| encoder, sleep controller   |<------------------------------------------- ready
+                  +-----------------------------+
+                      | in     | rst    | pd
             vddl (1.8 V)                     vdd (3.3 V)
   in  --->[level_shifter]--- fire ----->+--------------------------+
   rst --->[level_shifter]--- hold ----->| goose_driver             |--- anode ---> emitter ---> VBIAS
@@ -32,8 +37,8 @@ The figures below come from `signoff run signoff/goose.toml` as `.ci/run` calls 
 | Falling brown-out trip, 30 mismatch samples a corner | bod | 2.831 to 2.876 V | 2.80 to 2.95 V |
 | Rising brown-out trip, mean + 3 sigma | bod | at most 2.943 V (tt) | at most 2.97 V (own row) |
 | Comparator response at 20 mV overdrive, falling and rising | bod_response | 173 to 264 ns and 343 to 466 ns | 100 ns (own rows, the plan's budget, missed) |
-| Power-down release to ready, long and two-clock power-down | wake | 0.25 to 1.47 us (ss_cold) | at most 5 us |
-| Enabled idle vdd current | idle | 5.46 uA (tt) | at most 15 uA at tt |
+| Power-down release to ready, long power-down, wake by data through the sleep controller, two-clock power-down | wake | 0.25 to 1.46 us (ss_cold) | at most 5 us |
+| Enabled idle vdd current | idle | 5.75 uA (tt) | at most 15 uA at tt |
 | Power-down current, vdd and vddl, VBIAS at 0 V, 8.0 V or floating | pd | at most 0.144 uA (ff_hot) | at most 0.5 uA |
 | Bias start-up to 90 % | startup | 0.112 to 0.126 us | at most 5 us |
 | 16-bit PRBS, bit errors | prbs | 0 at every corner | 0 |
@@ -47,8 +52,19 @@ The figures below come from `signoff run signoff/goose.toml` as `.ci/run` calls 
 | Errors around a loss of vddl for 1 us, returning over 5 us | vddl_loss | 0 | 0 (own row) |
 | Errors around a collapse of vdd to 1.0 V in 200 ns | collapse | 0 | 0 (own row) |
 | Charge moving across vdd 3.0 to 3.6 V | vdd_sweep | 2.98 to 3.63 % (ff_hot) | under 5 % (stretch) |
+| ready and packets with vref at 0 V and pd released | vref_loss | 0 | 0 (own rows) |
+| ready low and emission ended after vref passes the reference sense level | vref_loss | 27.9 to 50.1 ns (ss_cold) | at most 200 ns (own row) |
+| ready high at vdd 2.7 V while vref returns with pd released | vref_return | 727 to 998 ns, 8 to 10 packets | 0 (own rows, missed, see the datasheet) |
+| Model charge per bit, from each corner's block runs | model | 3.187 to 4.214 pC | 3.0 to 4.4 pC (own row) |
+| Model against the extracted transistors, worst of five pulses | model | 0.350 to 0.391 % | at most 5 % |
+| Falling trip that the model reads from the brown-out run | model | 2.848 to 2.854 V | 2.80 to 2.95 V (own row) |
+| Encoder bench around the model, failures | encoder_bench | 0 | 0 |
+| Unknown outputs after reset, clock running and stopped | encoder_reset | 0 | 0 |
+| Routed encoder and sleep controller: violations, setup and hold slack with a 5 % derate | encoder_flow | 0, 1.22 ns, 0.101 ns | 0, at least 0, at least 0 |
 
-The missed rows, the model, the encoder's own benches and flow, the sleep controller and two of the four planted faults stand in signoff/pending with their best figures, so the run ends SIGNOFF OPEN, not PASS. Two planted faults are caught: the level shifter's loads sized like its pull-downs (charge row at ss_cold) and the clearing NMOS gate drawn on hold (LVS).
+The missed rows stand in signoff/pending with their best figures, so the run ends SIGNOFF OPEN, not PASS. Four planted faults are caught: the level shifter's loads sized like its pull-downs (charge row at ss_cold), the brown-out divider tap moved up by one segment (the falling trip that the model reads), the sleep controller releasing pd without waiting for ready to fall (encoder_bench), and the clearing NMOS gate drawn on hold (LVS, in the driver's configuration).
+
+Two records are too long for CI and are kept in doc/. `make ramp-1ms` ramps vdd over 1 ms through the whole macro at the three corners: no early event, and ok rises at 2.918 to 2.921 V (doc/ramp_1ms.rst). `make model-prbs127` sends a whole PRBS7 period through the model at the three corners with no bit error (doc/model_prbs127.txt).
 
 ## Use
 
@@ -60,13 +76,13 @@ Run the tests, then `signoff run` on every configuration in signoff/, and print 
 
     make test
 
-`.ci/run` installs the Python packages in requirements.txt and calls `make test`.
+Both make the Python environment build/venv from requirements.txt first (`make venv`), and `.ci/run` uses it too. Other targets: `make flow` (the logic through OpenROAD), `make plots` (the datasheet's plots), `make ramp-1ms` and `make model-prbs127` (the records), `make crossed-corners`, `make layout-plot`.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this design flow, on the PATH. It judges every row of the specification from the project's own benches at the locked corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints.
 
-The benches run in ngspice 45 with the SKY130 models under `$PDK_ROOT` (sky130A). The encoder runs inside ngspice through d_cosim, built by `ngspice vlnggen` with Verilator. Measurements are Python with numpy, tested with pytest. The driver core is drawn by a klayout.db script (`make layout` writes build/layout/goose_driver.gds), and signoff checks it with Magic, netgen and KLayout and extracts its capacitance. Icarus Verilog, Yosys and OpenROAD serve the logic benches and the flow, which are not built yet.
+The benches run in ngspice 45 with the SKY130 models under `$PDK_ROOT` (sky130A). The encoder and the sleep controller run inside ngspice through d_cosim, built by `ngspice vlnggen` with Verilator. Measurements are Python with numpy, tested with pytest, and plots use matplotlib. The driver core is drawn by a klayout.db script (`make layout` writes build/layout/goose_driver.gds), and signoff checks it with Magic, netgen and KLayout and extracts its capacitance. The model, the encoder bench and the reset test run in Icarus Verilog, and the logic goes through Yosys and OpenROAD in the kit's stock OpenROAD-flow-scripts for sky130hd (`$FLOW_HOME`).
 
 ## Files
 
@@ -74,10 +90,13 @@ The benches run in ngspice 45 with the SKY130 models under `$PDK_ROOT` (sky130A)
 |---|---|
 | spice/ | one block a file, and goose_tx.spice, the top netlist |
 | layout/ | goose_driver.py, the klayout.db script that draws the driver core, and plot.py |
-| bench/ | ngspice decks, the emitter bench model and the encoder's d_cosim include |
-| measure/ | Python measurements that the benches call after each run |
-| rtl/, tb/ | the encoder and its d_cosim wrapper |
+| bench/ | ngspice decks, the emitter bench model and the encoder's d_cosim includes |
+| measure/ | Python measurements that the benches call after each run, the model's parameter runs and bench, and the plot and record scripts |
+| rtl/ | the encoder, the sleep controller and goose_tx_logic, which holds both |
+| tb/ | the d_cosim wrappers, the encoder bench, the reset test and the model's testbenches |
+| model/ | goose_tx_model.sv, the real-number model |
+| flow/ | the OpenROAD flow's configuration, SDC and script for goose_tx_logic |
 | tests/ | pytest tests of the measurements and the emitter model, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations (goose.toml for the macro, goose_driver.toml for the drawn driver), the locked limits and the open items |
-| corners/ | crossed.toml, the crossed-corner run that `make crossed-corners` makes outside CI |
-| doc/ | datasheet, design review, design notes, prbs_tt.png (`make prbs-plot`) and goose_driver.png (`make layout-plot`) |
+| corners/ | configurations run outside CI: crossed.toml (`make crossed-corners`), records.toml (`make ramp-1ms`) and model_records.toml (`make model-prbs127`) |
+| doc/ | datasheet, design review, design notes, the records, and the plots (`make plots`, `make prbs-plot`, `make layout-plot`) |
