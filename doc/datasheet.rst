@@ -411,23 +411,23 @@ real-number model, whose parameters are taken from each corner's block runs.
    * - pd release to ready, long power-down
      - 0.25 us
      - 0.44 us
-     - 1.14 us
+     - 1.13 us
+     - 5 us
+     - wake
+     - extracted
+   * - pd release to ready, wake by data through the sleep controller
+     - 0.31 us
+     - 0.56 us
+     - 1.32 us
      - 5 us
      - wake
      - extracted
    * - pd release to ready, two-clock power-down
      - 0.43 us
-     - 0.69 us
-     - 1.47 us
+     - 0.68 us
+     - 1.46 us
      - 5 us
      - wake
-     - extracted
-   * - pd release to ready, wake by data through the sleep controller
-     -
-     - 0.56 us
-     -
-     - 5 us
-     - wake, ``signoff sim signoff/goose.toml wake --corner tt``
      - extracted
    * - Enabled idle vdd current
      -
@@ -465,9 +465,9 @@ real-number model, whose parameters are taken from each corner's block runs.
      - prbs
      - extracted
    * - vdd energy per bit at 10 Mb/s
-     - 9.62 pJ
-     - 12.78 pJ
-     - 17.34 pJ
+     - 9.69 pJ
+     - 12.88 pJ
+     - 17.49 pJ
      - 8 pJ at tt (stretch, missed)
      - prbs
      - extracted
@@ -654,6 +654,6 @@ Open items
 The rows that are missed or not built stand on the project's list of open items with their best
 figures. For the integrator the relevant ones are the rising trip seen on the 10 us ramp (3.00 to
 3.02 V against 2.97 V), the comparator response (173 to 466 ns against the plan's 100 ns), the vdd
-energy per bit (12.8 pJ at tt against 8 pJ), a collapse to 1.45 to 1.65 V at ss_cold that lowers
+energy per bit (12.9 pJ at tt against 8 pJ), a collapse to 1.45 to 1.65 V at ss_cold that lowers
 ready only after 221 to 278 ns, the late start of the bias on slow power-ups at cold corners, and
 ready at vdd 2.7 V while vref returns with pd released (Reference lost or returning).

@@ -306,6 +306,14 @@ Whole-macro bench at a 100 ps step
    vref_loss deck stopped at 3.0 us with a time step too small (tt). vref_loss runs at a 1 ns maximum step.
    Its charges agree with runs at 0.2 and 0.5 ns within 0.01 pC (tt and ff_hot).
 
+Planted fault crashing the model bench
+   With the brown-out divider tap moved up one segment, the trips fall near 2.4 V, so the model is
+   already ready at vdd 2.7 V in the reference-return case of the model bench. That testbench waited for
+   a rising edge of ready after vdd was back, saw none and stopped with a fatal error, and signoff
+   rightly counts a crash as no catch. A ready already high as vdd passes 2.80 V now counts as back at
+   once. With the fault the model bench runs through and the falling trip reads 2.378 V (tt), which
+   fails the model_trip_fall row.
+
 1 ms ramp too long at a 1 ns step
    A 1 ns step limit gave 185 thousand time points for a 120 us trial ramp (8.6 minutes at tt), so a
    whole 1 ms corner would have run past an hour. The record runs at a 2 ns limit, which still puts at

@@ -69,7 +69,11 @@ module goose_tx_model_vref_return;
   always @(vdd)
     if (low_end < 0.0 && vdd >= TRIP_FLOOR) begin
       low_end = $realtime;
-      if (ready === 1'b1) ready_high_ns += $realtime - ready_since;
+      // a ready already high as vdd passes the floor counts as back at once
+      if (ready === 1'b1) begin
+        ready_high_ns += $realtime - ready_since;
+        ready_back = $realtime;
+      end
     end
 
   // bit 0 frames as the transistor bench drives them

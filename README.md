@@ -42,7 +42,7 @@ The figures below come from `signoff run signoff/goose.toml` as `.ci/run` calls 
 | Power-down current, vdd and vddl, VBIAS at 0 V, 8.0 V or floating | pd | at most 0.144 uA (ff_hot) | at most 0.5 uA |
 | Bias start-up to 90 % | startup | 0.112 to 0.126 us | at most 5 us |
 | 16-bit PRBS, bit errors | prbs | 0 at every corner | 0 |
-| vdd energy per bit | prbs | 12.78 pJ (tt) | at most 8 pJ (stretch, missed) |
+| vdd energy per bit | prbs | 12.88 pJ (tt) | at most 8 pJ (stretch, missed) |
 | Events before the rising trip on a 10 us ramp, VBIAS at 0 V | ramp | 0 | 0 |
 | Rising trip seen on that ramp | ramp | 3.00 (ss_cold, at the top of the ramp) to 3.02 V | at most 2.97 V (own row, missed) |
 | The same with vref settling late and pd released after it | ramp_vref | 0 | 0 (own row) |
