@@ -3,10 +3,10 @@
 python3 measure/model_record.py RUN_FOLDER OUTPUT
 """
 
-import re
 import sys
 from pathlib import Path
 
+from plotting import printed
 from waveform import MeasureError
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -19,14 +19,7 @@ COLUMNS = [("bit_errors", "Bit errors", "{:.0f}"), ("charge_min_pc", "Least char
 def figures(log):
     if not log.is_file():
         raise MeasureError(f"{log}: no such log; the corner did not run")
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text(errors="replace")))
-    missing = [name for name, _, _ in COLUMNS if name not in found]
-    if missing:
-        raise MeasureError(f"{log}: no {', '.join(missing)}")
-    try:
-        return {name: float(found[name]) for name, _, _ in COLUMNS}
-    except ValueError as error:
-        raise MeasureError(f"{log}: {error}") from None
+    return printed(log, [name for name, _, _ in COLUMNS])
 
 
 def record(folder):
