@@ -1,9 +1,9 @@
 COSIM_DIR := build/cosim
 COSIM_TOP := goose_encoder_cosim
-COSIM_SOURCES := tb/goose_encoder_cosim.sv rtl/goose_ppm_encoder.sv
+COSIM_SOURCES := tb/goose_encoder_cosim.sv tb/goose_prbs_source.sv rtl/goose_ppm_encoder.sv
 LOGIC_COSIM_DIR := build/logic_cosim
 LOGIC_COSIM_TOP := goose_logic_cosim
-LOGIC_COSIM_SOURCES := tb/goose_logic_cosim.sv rtl/goose_tx_logic.sv rtl/goose_sleep_controller.sv rtl/goose_ppm_encoder.sv
+LOGIC_COSIM_SOURCES := tb/goose_logic_cosim.sv tb/goose_prbs_source.sv rtl/goose_tx_logic.sv rtl/goose_sleep_controller.sv rtl/goose_ppm_encoder.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3

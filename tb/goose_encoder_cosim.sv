@@ -15,27 +15,19 @@ module goose_encoder_cosim (
   assign {clk, rst_n, ready, valid} = din;
 
   // bench PRBS source
-  // the state s starts at 7'h7F. on every clock with take high the bit
-  // b = s[6] ^ s[5] is sent and s becomes {s[5:0], b}, so the bits sent are
-  // b0, b1, b2, ... of that recurrence from all ones.
-  logic [6:0] state;
   logic       data;
   logic       frame_bit;
   logic       in;
   logic       rst;
   logic       take;
 
-  assign data = state[6] ^ state[5];
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state     <= 7'h7F;
-      frame_bit <= 1'b0;
-    end else if (take) begin
-      state     <= {state[5:0], data};
-      frame_bit <= data;
-    end
-  end
+  goose_prbs_source source (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .take     (take),
+      .data     (data),
+      .frame_bit(frame_bit)
+  );
 
   goose_ppm_encoder encoder (
       .clk  (clk),

@@ -19,8 +19,7 @@ module goose_logic_cosim (
 
   assign {clk, rst_n, ready, valid, vref_ok} = din;
 
-  // bench PRBS source, as in the encoder's wrapper
-  logic [6:0] state;
+  // bench PRBS source
   logic       data;
   logic       frame_bit;
   logic       in;
@@ -28,17 +27,13 @@ module goose_logic_cosim (
   logic       take;
   logic       pd;
 
-  assign data = state[6] ^ state[5];
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state     <= 7'h7F;
-      frame_bit <= 1'b0;
-    end else if (take) begin
-      state     <= {state[5:0], data};
-      frame_bit <= data;
-    end
-  end
+  goose_prbs_source source (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .take     (take),
+      .data     (data),
+      .frame_bit(frame_bit)
+  );
 
   goose_tx_logic #(
       .IDLE_BITS(IDLE_BITS)
