@@ -4,10 +4,17 @@
 XMPI pd_n pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNI pd_n pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* divider, 12 equal segments with the tap 5 up from vss
+* divider, 12 segments with the tap 5 up from vss
 * 1.9 Mohm draws 1.7 uA at 3.3 V, and the switch drops under 0.1 % of vdd
 XMPD top pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR12 top d11 vss sky130_fd_pr__res_high_po_0p35 l=160
+XR12 upper d11 vss sky130_fd_pr__res_high_po_0p35 l=137
+
+* hysteresis, a segment share shorted while bod_ok is high
+* the trips are 1.2 V times 11.85 and 12.09 over 5, about 2.845 and 2.90 V, so the 56 mV
+* window follows the resistor ratio at every corner and temperature. w of 4 keeps the switch
+* under 3 % of the 37 kohm that it shorts.
+XRH top upper vss sky130_fd_pr__res_high_po_0p35 l=37
+XMH top sense_n upper vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR11 d11 d10 vss sky130_fd_pr__res_high_po_0p35 l=160
 XR10 d10 d9 vss sky130_fd_pr__res_high_po_0p35 l=160
 XR9 d9 d8 vss sky130_fd_pr__res_high_po_0p35 l=160
@@ -26,9 +33,10 @@ XMNT tap pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 XCT1 top tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCT2 tap vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 
-* bias input and tail, 1.5 times ib
+* bias input and tail, 3 times ib
+* the tail sets the response, 1.5 uA a side at the trip for under 100 ns at 20 mV overdrive
 XMPB ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPT tail ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPT tail ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPBD ib pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference input resistance, equal to the divider's at the tap
@@ -51,35 +59,35 @@ XM2 pair_right vref_filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=
 XMC1 left d3 pair_left tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 right d3 pair_right tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loads, diodes and cross-coupled pair
-* the 1.24 width ratio sets the hysteresis. Minimum width and l of 6 run them in strong
-* inversion, where a threshold mismatch moves the current ratio least for the area.
+* diode loads
+* minimum width and l of 6 run them in strong inversion, where a threshold mismatch moves
+* the current ratio least for the area. They hold no state, so neither node has to slew
+* through a dead zone before the output can move.
 XM3 left left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM4 right right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM5 left right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.52 l=6 ad=0.151 as=0.151 pd=1.62 ps=1.62
-XM6 right left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.52 l=6 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMNR right absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output stage
-* sense is pulled up only by a copy of the right-hand current and down by a slightly
-* stronger copy of the left-hand one, so it stays low whenever the pair carries no current
-* xm9 is long to keep its branch near 0.3 uA, and xm11 gains that back 16 times
-XM9 mirror right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM10 mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM11 sense mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.02 ps=14.02
-XM8 sense left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* output stage, the decision node
+* sense is pulled up by twice the right-hand current and down by twice the left-hand one,
+* so it trips where the pair balances and stays low whenever the pair carries no current.
+* copies are whole load units so the ratios hold at every corner. xm9 is twice as long,
+* which keeps its branch at half the tail, and xm11 takes four units back. l of 4 on the
+* pmos mirror holds its share of the trip spread to a few mV, l of 1 gave 37 mV sigma.
+XM9 mirror right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM10 mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM11 sense mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM8 sense left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPM mirror pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNS sense absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * keeper, on while sense is low
-* three long devices gated by the tap hold it to tens of nA at the trip. Together with the
-* capacitor they keep sense low while the pair is starved on a supply ramp, when sense
-* would otherwise follow the wells at vdd
+* three long devices gated by the tap hold it to tens of nA at the trip. They keep sense
+* low while the pair is starved on a supply ramp, when sense would otherwise follow the
+* wells at vdd
 XMK1 keep sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK2 sense tap keep2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK3 keep2 tap keep3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK4 keep3 tap keep vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCS sense vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * output buffer, minimum size
 XMP12 sense_n sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -128,5 +136,9 @@ C8 ib vss 5f
 C9 absent vss 2f
 * estimated wire load
 C11 present vss 2f
+* estimated wire load
+C12 upper vss 3f
+* estimated wire load
+C13 mirror vss 3f
 
 .ends goose_bod
