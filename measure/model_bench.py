@@ -149,6 +149,7 @@ def parameter_figures(values):
             ("r_emitter_ohm", values["r_emitter"]), ("c_junction_ff", values["c_junction"] * 1e15),
             ("trip_fall_v", values["trip_fall"]), ("trip_rise_v", values["trip_rise"]),
             ("hysteresis_mv", (values["trip_rise"] - values["trip_fall"]) * 1e3), ("wake_us", values["wake"] * 1e6),
+            ("response_fall_ns", values["response_fall"] * 1e9), ("response_rise_ns", values["response_rise"] * 1e9),
             ("vddl_fall_v", values["vddl_fall"]), ("vddl_rise_v", values["vddl_rise"]),
             ("vref_fall_v", values["vref_fall"]), ("vref_rise_v", values["vref_rise"]),
             ("vref_tau_ns", values["vref_tau"] * 1e9), ("vref_response_ns", values["vref_response"] * 1e9)]

@@ -46,6 +46,12 @@ FINE_SPAN = 40e-3
 SLEW_RATE = 20e-3 / 1e-6
 SETTLE = 5e-6
 
+# comparator response: 20 mV beyond each trip in 10 ns, from 3 us of hold 20 mV short of it
+OVERDRIVE = 20e-3
+STEP_EDGE = 10e-9
+STEP_HOLD = 3e-6
+APPROACH_RATE = 0.1 / 1e-6
+
 
 # extraction from waveforms
 
@@ -141,6 +147,18 @@ def delay(time, cause, effect, level_cause, level_effect, cause_edge, effect_edg
     if not later:
         raise MeasureError(f"the effect never makes its {effect_edge} after the cause")
     return later[0] - first[0]
+
+
+def responses(time, supply, output, fall, rise):
+    """(falling, rising) response: from the supply passing each trip to the output crossing half the
+    supply the same way. The rising step is looked for only after the output has fallen."""
+    cause = crossings(time, supply, fall, "fall")
+    if len(cause) == 0:
+        raise MeasureError("the supply never falls through the falling trip")
+    falling = delay(time, supply, output - supply / 2, fall, 0.0, "fall", "fall")
+    after = time > cause[0] + falling
+    rising = delay(time[after], supply[after], output[after] - supply[after] / 2, rise, 0.0, "rise", "rise")
+    return falling, rising
 
 
 # ngspice runs
@@ -334,6 +352,33 @@ def brown_out(runner, vdd):
     return {"trip_fall": fine_fall, "trip_rise": fine_rise}
 
 
+def brown_out_response(runner, vdd, fall, rise):
+    """Comparator response to a step of OVERDRIVE beyond each trip, held short of it first."""
+    points = [(0.0, vdd), (SETTLE, vdd)]
+    ramp(points, fall + OVERDRIVE, APPROACH_RATE)
+    points.append((points[-1][0] + STEP_HOLD, fall + OVERDRIVE))
+    points.append((points[-1][0] + STEP_EDGE, fall - OVERDRIVE))
+    points.append((points[-1][0] + STEP_HOLD, fall - OVERDRIVE))
+    ramp(points, rise - OVERDRIVE, APPROACH_RATE)
+    points.append((points[-1][0] + STEP_HOLD, rise - OVERDRIVE))
+    points.append((points[-1][0] + STEP_EDGE, rise + OVERDRIVE))
+    points.append((points[-1][0] + STEP_HOLD, rise + OVERDRIVE))
+    corners = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+    runner.run("bod_response", "goose model brown-out response", f"""
+.param vref={VREF}
+vvdd vdd 0 pwl({corners})
+{BOD_BLOCKS}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {points[-1][0]:.6g} 0 5n
+wrdata bod_response.dat v(vdd) v(bod_ok)
+.endc""")
+    wave = read(runner.folder / "bod_response.dat", ["vdd", "bod_ok"])
+    falling, rising = responses(wave["time"], wave["vdd"], wave["bod_ok"], fall, rise)
+    return {"response_fall": falling, "response_rise": rising}
+
+
 def idle_macro(runner, name, title, reference, vddl_source, stop):
     """goose_tx with no encoder, pins held as outside a burst, pd released at 1 us."""
     runner.run(name, title, f"""
@@ -446,6 +491,7 @@ def parameters(folder, header, netlist, vdd, vddl, vbias):
     found |= switch(runner, vdd, vbias - found["vbr"], found["r_emitter"])
     found["cp"] = found["cp_driver"] + found["c_junction"]
     found |= brown_out(runner, vdd)
+    found |= brown_out_response(runner, vdd, found["trip_fall"], found["trip_rise"])
     found |= wake(runner, vdd, vddl)
     found |= reference_sense(runner, vdd)
     found |= reference_return(runner, vdd, vddl, found["vref_rise"])

@@ -23,6 +23,8 @@ module goose_tx_model (
   real trip_fall;
   real trip_rise;
   real wake_ns;
+  real response_fall_ns;
+  real response_rise_ns;
   real vddl_fall;
   real vddl_rise;
   real vref_nominal;
@@ -37,6 +39,7 @@ module goose_tx_model (
   logic vref_present = 1'b0;
   logic bod_ok = 1'b0;
   logic deciding = 1'b0;
+  logic dropping = 1'b0;
   logic ok;
 
   real vref_filtered;
@@ -84,6 +87,8 @@ module goose_tx_model (
     trip_fall = parameter_value("trip_fall");
     trip_rise = parameter_value("trip_rise");
     wake_ns = parameter_value("wake") * 1e9;
+    response_fall_ns = parameter_value("response_fall") * 1e9;
+    response_rise_ns = parameter_value("response_rise") * 1e9;
     vddl_fall = parameter_value("vddl_fall");
     vddl_rise = parameter_value("vddl_rise");
     vref_nominal = parameter_value("vref");
@@ -144,22 +149,43 @@ module goose_tx_model (
         vddl_present = 1'b1;
     end
 
-  // brown-out decision: pd or a missing reference resets it, a fall below the trip clears it at
-  // once, and a rise above the rising trip sets it after the wake time. a reference that
-  // returns with the bias already running is decided after the comparator's response.
+  // brown-out decision: pd or a missing reference resets it at once. a fall below the trip
+  // clears it after the comparator's falling response, unless vdd is back above the trip by
+  // then. a rise above the rising trip sets it after the rest of the wake time or after the
+  // comparator's rising response, whichever is later. a reference that returns with the bias
+  // already running is decided after the response of the reference path.
   always @(pd, vdd, vref_filtered, vref_present, loaded) begin
     if (loaded) begin
-      if (pd || !vref_present || vdd < scaled(trip_fall)) begin
+      if (pd || !vref_present) begin
+        disable settling;
+        disable falling;
+        deciding = 1'b0;
+        dropping = 1'b0;
+        bod_ok = 1'b0;
+      end else if (vdd < scaled(trip_fall)) begin
         disable settling;
         deciding = 1'b0;
-        bod_ok = 1'b0;
-      end else if (!bod_ok && !deciding && vdd > scaled(trip_rise)) begin
-        settle_ns = wake_ns;
-        if ($realtime == present_since)
-          settle_ns = $max(pd_low_since + wake_ns - $realtime, vref_response_ns);
-        deciding = 1'b1;
+        if (bod_ok && !dropping)
+          dropping = 1'b1;
+      end else begin
+        if (dropping) begin
+          disable falling;
+          dropping = 1'b0;
+        end
+        if (!bod_ok && !deciding && vdd > scaled(trip_rise)) begin
+          settle_ns = $max(pd_low_since + wake_ns - $realtime, response_rise_ns);
+          if ($realtime == present_since)
+            settle_ns = $max(pd_low_since + wake_ns - $realtime, vref_response_ns);
+          deciding = 1'b1;
+        end
       end
     end
+  end
+
+  always @(posedge dropping) begin : falling
+    #(response_fall_ns);
+    bod_ok = 1'b0;
+    dropping = 1'b0;
   end
 
   always @(posedge deciding) begin : settling

@@ -132,6 +132,32 @@ def test_delay_from_cause_to_effect():
         model_params.delay(time, cause, effect[::-1], 0.9, 0.9, "fall", "rise")
 
 
+def comparator_steps(falling, rising):
+    """vdd stepped from 2.95 to 2.80 V at 1 us and back to 3.00 V at 5 us, and an output that follows
+    each step after the delay given."""
+    time = np.arange(0, 8e-6, 1e-9)
+    supply = np.interp(time, [0, 1e-6, 1.01e-6, 5e-6, 5.01e-6, 8e-6], [2.95, 2.95, 2.80, 2.80, 3.00, 3.00])
+    low = (time > 1.005e-6 + falling) & (time < 5.005e-6 + rising)
+    return time, supply, np.where(low, 0.0, supply)
+
+
+@pytest.mark.parametrize("falling, rising", [(80e-9, 60e-9), (60e-9, 80e-9)])
+def test_comparator_responses_each_way(falling, rising):
+    time, supply, output = comparator_steps(falling, rising)
+    found = model_params.responses(time, supply, output, 2.875, 2.90)
+    assert found == pytest.approx((falling, rising), abs=2e-9)
+
+
+def test_comparator_that_never_falls_or_never_rises_fails():
+    time, supply, output = comparator_steps(80e-9, 60e-9)
+    with pytest.raises(MeasureError, match="never"):
+        model_params.responses(time, supply, supply, 2.875, 2.90)
+    with pytest.raises(MeasureError, match="never"):
+        model_params.responses(time, supply, np.where(time > 1.1e-6, 0.0, supply), 2.875, 2.90)
+    with pytest.raises(MeasureError, match="never"):
+        model_params.responses(time, supply[::-1], output, 2.875, 2.90)
+
+
 @pytest.mark.parametrize("name", ["empty.dat", "garbled_number.dat", "missing_column.dat"])
 def test_garbled_single_value_fails(cases, name):
     with pytest.raises(MeasureError):
@@ -190,6 +216,7 @@ def test_parameter_file_garbled_or_missing(tmp_path):
 
 PARAMETERS = {"vref": 1.2, "vbr": 6.0, "r_emitter": 1450, "c_junction": 1e-13, "cq": 2.0e-12, "cp_driver": 1.2e-13,
               "r_tg": 250, "cp": 2.2e-13, "trip_fall": 2.85, "trip_rise": 2.91, "wake": 0.5e-6,
+              "response_fall": 80e-9, "response_rise": 70e-9,
               "vddl_fall": 0.7, "vddl_rise": 1.3, "vref_fall": 0.79, "vref_rise": 0.82,
               "vref_tau": 265e-9, "vref_response": 93e-9}
 
@@ -250,11 +277,11 @@ def vref_return_figures(tmp_path, parameters):
 def test_model_follows_a_returning_reference_through_its_filter(tmp_path):
     # vref passes the 0.82 V sense at 1069 ns of its 1 ns steps, and ready follows 93 ns later.
     # the filtered vref is 0.209 V at the top of the ramp and lifts the falling trip past 2.7 V at
-    # 1.2 V less 0.991 V e^(-t / 265 ns) = 1.137 V, 729 ns on.
+    # 1.2 V less 0.991 V e^(-t / 265 ns) = 1.137 V, 729 ns on, and ready falls 80 ns after that.
     found = vref_return_figures(tmp_path, PARAMETERS)
-    assert found["ready_high_ns"] == pytest.approx(1829 - 1162, abs=10)
-    # in rises at 1212.5 to 1812.5 ns
-    assert found["packets"] == 7
+    assert found["ready_high_ns"] == pytest.approx(1829 + 80 - 1162, abs=10)
+    # in rises at 1212.5 to 1912.5 ns
+    assert found["packets"] == 8
     assert found["ready_back_us"] > 0
 
 
