@@ -4,33 +4,157 @@
 XMPI pd_n pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNI pd_n pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* divider, 12 segments with the tap 5 up from vss
+* divider switch
 * 1.9 Mohm draws 1.7 uA at 3.3 V, and the switch drops under 0.1 % of vdd
 XMPD top pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR12 upper d11 vss sky130_fd_pr__res_high_po_0p35 l=137
-
-* hysteresis, a segment share shorted while bod_ok is high
-* the trips are 1.2 V times 11.85 and 12.09 over 5, about 2.845 and 2.90 V, so the 56 mV
-* window follows the resistor ratio at every corner and temperature. w of 4 keeps the switch
-* under 3 % of the 37 kohm that it shorts.
-XRH top upper vss sky130_fd_pr__res_high_po_0p35 l=37
-XMH top sense_n upper vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR11 d11 d10 vss sky130_fd_pr__res_high_po_0p35 l=160
-XR10 d10 d9 vss sky130_fd_pr__res_high_po_0p35 l=160
-XR9 d9 d8 vss sky130_fd_pr__res_high_po_0p35 l=160
-XR8 d8 d7 vss sky130_fd_pr__res_high_po_0p35 l=160
-XR7 d7 d6 vss sky130_fd_pr__res_high_po_0p35 l=160
-XR6 d6 tap vss sky130_fd_pr__res_high_po_0p35 l=160
-XR5 tap d4 vss sky130_fd_pr__res_high_po_0p35 l=160
-XR4 d4 d3 vss sky130_fd_pr__res_high_po_0p35 l=160
-XR3 d3 d2 vss sky130_fd_pr__res_high_po_0p35 l=160
-XR2 d2 d1 vss sky130_fd_pr__res_high_po_0p35 l=160
-XR1 d1 vss vss sky130_fd_pr__res_high_po_0p35 l=160
 XMNT tap pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* divider compensation, 200 and 280 fF in the 7 to 5 ratio of the resistors
-* the tap follows a vdd step at once instead of over the divider's 50 ns time constant
-XCT1 top tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* hysteresis switch, on while bod_ok is high
+* it shorts the two units between top and upper, so the trips are 1.2 V times 102 and 104
+* over 43, 2.847 and 2.902 V, at every corner and temperature. w of 4 keeps it under 3 %
+* of the 38 kohm that it shorts.
+XMH top sense_n upper vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* resistor row, in drawn order
+* every piece is whole units of l 18 (18.9 kohm at tt), each its own instance so that each draws
+* its own mismatch. 43 units lie under the tap, 59 above it up to upper, and 2 between
+* upper and top. the divider units are interdigitated about the centre of the row, so the
+* three groups share one centroid, to a fiftieth of a unit, and a gradient leaves the ratio
+* alone. the 25 units in series with vref sit at both ends.
+XRF1 vref ref1 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF2 ref1 ref2 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF3 ref2 ref3 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF4 ref3 ref4 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF5 ref4 ref5 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF6 ref5 ref6 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF7 ref6 ref7 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF8 ref7 ref8 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF9 ref8 ref9 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF10 ref9 ref10 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF11 ref10 ref11 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF12 ref11 ref12 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF13 ref12 ref13 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR1 div44 tap vss sky130_fd_pr__res_high_po_0p35 l=18
+XR2 div1 vss vss sky130_fd_pr__res_high_po_0p35 l=18
+XR3 div45 div44 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR4 div2 div1 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR5 div46 div45 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR6 div3 div2 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR7 div47 div46 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR8 div48 div47 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR9 div4 div3 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR10 div49 div48 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR11 div5 div4 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR12 div50 div49 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR13 div51 div50 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR14 div6 div5 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR15 div52 div51 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR16 div7 div6 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR17 div53 div52 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR18 div8 div7 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR19 div54 div53 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR20 div55 div54 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR21 div9 div8 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR22 div56 div55 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR23 div10 div9 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR24 div57 div56 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR25 div58 div57 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR26 div11 div10 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR27 div59 div58 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR28 div12 div11 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR29 div60 div59 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR30 div13 div12 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR31 div61 div60 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR32 div62 div61 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR33 div14 div13 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR34 div63 div62 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR35 div15 div14 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR36 div64 div63 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR37 div16 div15 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR38 div65 div64 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR39 div66 div65 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR40 div17 div16 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR41 div67 div66 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR42 div18 div17 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR43 div68 div67 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR44 div69 div68 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR45 div19 div18 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR46 div70 div69 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR47 div20 div19 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR48 div71 div70 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR49 div21 div20 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR50 div72 div71 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR51 div103 upper vss sky130_fd_pr__res_high_po_0p35 l=18
+XR52 div22 div21 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR53 div73 div72 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR54 top div103 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR55 div74 div73 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR56 div23 div22 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR57 div75 div74 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR58 div24 div23 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR59 div76 div75 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR60 div25 div24 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR61 div77 div76 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR62 div78 div77 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR63 div26 div25 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR64 div79 div78 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR65 div27 div26 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR66 div80 div79 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR67 div81 div80 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR68 div28 div27 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR69 div82 div81 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR70 div29 div28 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR71 div83 div82 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR72 div30 div29 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR73 div84 div83 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR74 div85 div84 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR75 div31 div30 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR76 div86 div85 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR77 div32 div31 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR78 div87 div86 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR79 div33 div32 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR80 div88 div87 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR81 div89 div88 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR82 div34 div33 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR83 div90 div89 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR84 div35 div34 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR85 div91 div90 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR86 div92 div91 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR87 div36 div35 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR88 div93 div92 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR89 div37 div36 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR90 div94 div93 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR91 div38 div37 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR92 div95 div94 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR93 div96 div95 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR94 div39 div38 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR95 div97 div96 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR96 div40 div39 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR97 div98 div97 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR98 div99 div98 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR99 div41 div40 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR100 div100 div99 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR101 div42 div41 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR102 div101 div100 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR103 tap div42 vss sky130_fd_pr__res_high_po_0p35 l=18
+XR104 upper div101 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF14 ref13 ref14 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF15 ref14 ref15 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF16 ref15 ref16 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF17 ref16 ref17 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF18 ref17 ref18 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF19 ref18 ref19 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF20 ref19 ref20 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF21 ref20 ref21 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF22 ref21 ref22 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF23 ref22 ref23 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF24 ref23 ref24 vss sky130_fd_pr__res_high_po_0p35 l=18
+XRF25 ref24 vref_filtered vss sky130_fd_pr__res_high_po_0p35 l=18
+
+* divider compensation, 200 and 280 fF against the 59 and 43 units
+* the upper capacitor sits on upper, the node that the hysteresis switch moves, so the tap
+* steps at once when a decision lands and the comparator cannot chatter on supply ripple
+XCT1 upper tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCT2 tap vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 
 * bias input and tail, 3 times ib
@@ -39,13 +163,10 @@ XMPB ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 XMPT tail ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPBD ib pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reference input resistance, equal to the divider's at the tap
-* the tail steps when the bias wakes on a supply ramp, and only equal source
-* resistances on both gates keep that step common-mode
-XRF1 vref vref1 vss sky130_fd_pr__res_high_po_0p35 l=160
-XRF2 vref1 vref2 vss sky130_fd_pr__res_high_po_0p35 l=160
-XRF3 vref2 vref_filtered vss sky130_fd_pr__res_high_po_0p35 l=160
-* 480 fF, the tap's two capacitors together, so that the step stays common-mode
+* reference input filter
+* the tail steps when the bias wakes on a supply ramp, and only equal source impedances on
+* both gates keep that step common-mode. the 25 units in the row match the 25 units that
+* the tap sees, and 480 fF matches the tap's two capacitors together.
 XCR vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * input pair, wells on the tail
@@ -54,10 +175,10 @@ XM1 pair_left tap tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.6
 XM2 pair_right vref_filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascodes, gates on the divider at a quarter of vdd
-* they keep the latch swing off the pair's drains, whose Miller charge on the 460 kohm tap
+* they keep the load swing off the pair's drains, whose Miller charge on the 470 kohm tap
 * took away half of a 20 mV overdrive. a W/L of 8, as in the pair, keeps them in weak inversion.
-XMC1 left d3 pair_left tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 right d3 pair_right tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1 left div26 pair_left tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 right div26 pair_right tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode loads
 * minimum width and l of 6 run them in strong inversion, where a threshold mismatch moves
@@ -108,8 +229,16 @@ XMV3 absent present extra vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 
 * and of the 0.45 to 0.75 V below which the trips stop following vref
 XMV4 absent vref foot vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * power-down switches, the foot wide enough to move the level by under 10 mV
-XMV5 foot pd_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV5 foot armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV6 absent pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* release delay
+* the foot turns on only once a 0.2 uA copy of ib has charged 100 fF past its threshold, so
+* absent holds sense low until the tap and the filtered reference have recovered from the
+* release. without it bod_ok pulsed high for about 25 ns on release in a sixth of the ff_hot
+* samples. once charged, armed sits at vdd and draws nothing.
+XMV9 armed ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMV10 armed pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCA armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * output inverter, minimum size
 XMV7 present absent vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMV8 present absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -125,7 +254,7 @@ C4 left vss 3f
 * estimated wire load
 C5 right vss 3f
 * estimated wire load
-C10 d3 vss 3f
+C10 div26 vss 3f
 * estimated wire load
 C6 sense vss 3f
 * estimated wire load
@@ -136,6 +265,8 @@ C8 ib vss 5f
 C9 absent vss 2f
 * estimated wire load
 C11 present vss 2f
+* estimated wire load
+C14 armed vss 2f
 * estimated wire load
 C12 upper vss 3f
 * estimated wire load
