@@ -6,26 +6,27 @@ goose brown-out response to 20 mV of vdd overdrive beyond each trip
 
 .option method=gear
 
-* the trips differ by corner and sample, so a first run finds them on a slow ramp
+* the trips differ by corner, so a first run finds them on a slow ramp
 * and a second run steps vdd 20 mV either side of each one
-.param trip_fall=2.85 trip_rise=2.92 overdrive=0.02 search=1
+.param trip_fall=2.86 trip_rise=2.92 overdrive=0.02 search=1
 
-* search: down through the falling trip and up through the rising trip at 0.25 mV/us
+* search: 0.5 mV/us across 2.92 to 2.80 V and 2.86 to 2.98 V
 * steps: 20 mV above the falling trip, 10 ns edge to 20 mV below it, then the same
 * around the rising trip from below
 Vvdd vdd 0 pwl(0 {vdd} 5u {vdd}
-+ {search ? 15u : 6u} {search ? 2.96 : trip_fall + overdrive}
-+ {search ? 815u : 10u} {search ? 2.76 : trip_fall + overdrive}
-+ {search ? 825u : 10.01u} {search ? 2.6 : trip_fall - overdrive}
-+ {search ? 835u : 14u} {search ? 2.80 : trip_fall - overdrive}
-+ {search ? 1715u : 15u} {search ? 3.02 : trip_rise - overdrive}
-+ {search ? 1725u : 19u} {search ? 3.3 : trip_rise - overdrive}
-+ {search ? 1726u : 19.01u} {search ? 3.3 : trip_rise + overdrive}
-+ {search ? 1727u : 23u} {search ? 3.3 : trip_rise + overdrive})
++ {search ? 12u : 6u} {search ? 2.92 : trip_fall + overdrive}
++ {search ? 252u : 10u} {search ? 2.80 : trip_fall + overdrive}
++ {search ? 253u : 10.01u} {search ? 2.86 : trip_fall - overdrive}
++ {search ? 493u : 14u} {search ? 2.98 : trip_fall - overdrive}
++ {search ? 494u : 15u} {search ? 2.98 : trip_rise - overdrive}
++ {search ? 495u : 19u} {search ? 2.98 : trip_rise - overdrive}
++ {search ? 496u : 19.01u} {search ? 2.98 : trip_rise + overdrive}
++ {search ? 497u : 23u} {search ? 2.98 : trip_rise + overdrive})
 Vvddl vddl 0 {vddl}
 
 * inputs
-Vpd pd_source 0 pwl(0 0 1n 0)
+* pd is high at time 0, so the operating point is the power-down state, and falls at 1 us
+Vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pd_source pd 1k
 Vref ref_source 0 1.2
 Rref ref_source vref 10k
@@ -40,7 +41,7 @@ Ehalf half 0 vdd 0 0.5
 save v(vdd) v(bod_ok) v(half)
 
 * trips
-tran 20n 1727u 0 100n
+tran 20n 494u 0 100n
 meas tran trip_fall_v find v(vdd) when v(bod_ok)=v(half) fall=1
 meas tran trip_rise_v find v(vdd) when v(bod_ok)=v(half) rise=last
 print trip_fall_v trip_rise_v
