@@ -198,3 +198,64 @@ def test_dip_refuses_a_sweep_without_a_trip_and_a_missing_column(wave_file):
         dip.measure(wave_file("d.dat", time, vdd, take, held, current), VDDL)
     with pytest.raises(dip.MeasureError, match="columns"):
         dip.measure(wave_file("d.dat", time, vdd, take, ready), VDDL)
+
+
+STEP_DOWN = 1.5e-6
+STEP_UP = 2.51e-6
+
+
+def step_wave(time, ok_gap=None, ready_gap=None, swap=None):
+    """vdd stepping from 3.6 to 3.0 V and back in 10 ns under a clean burst; gaps are (start, stop) of a drop."""
+    take, current = burst(time, prbs7(28), 0.3e-6, VDDL, swap=swap)
+    vdd = np.interp(time, [0, STEP_DOWN, STEP_DOWN + 10e-9, STEP_UP, STEP_UP + 10e-9, 1], [3.6, 3.6, 3.0, 3.0, 3.6, 3.6])
+    ok = vdd * (1 - square(time, [ok_gap] if ok_gap else [], 1.0))
+    ready = VDDL - square(time, [ready_gap] if ready_gap else [], VDDL)
+    return vdd, take, ready, ok, current
+
+
+def step_figures(wave_file, time, wave):
+    return dict(dip.measure_step(wave_file("step.dat", time, *wave), VDDL))
+
+
+def test_step_counts_ok_drops_and_bit_errors(wave_file):
+    time = grid(3.2e-6)
+    clean = step_figures(wave_file, time, step_wave(time))
+    assert (clean["step_ok_drops"], clean["step_bit_errors"], clean["step_errors"]) == (0, 0, 0)
+    ok_drop = step_figures(wave_file, time, step_wave(time, ok_gap=(1.6e-6, 1.65e-6)))
+    assert (ok_drop["step_ok_drops"], ok_drop["step_errors"]) == (1, 1)
+    both = step_figures(wave_file, time, step_wave(time, ok_gap=(1.6e-6, 1.65e-6), ready_gap=(2.6e-6, 2.62e-6)))
+    assert both["step_ok_drops"] == 2
+    swapped = step_figures(wave_file, time, step_wave(time, swap=20))
+    assert (swapped["step_ok_drops"], swapped["step_bit_errors"]) == (0, 1)
+
+
+def test_step_ok_low_at_the_step_alone_counts(wave_file):
+    # ok held at 3.6 V while vdd sits at 3.0 V is high; ok at 1.4 V with vdd at 3.0 V is low
+    time = grid(3.2e-6)
+    vdd, take, ready, ok, current = step_wave(time)
+    assert step_figures(wave_file, time, (vdd, take, ready, np.full_like(time, 3.6), current))["step_ok_drops"] == 0
+    sagging = np.where((time > 1.8e-6) & (time < 1.9e-6), 1.4, ok)
+    assert step_figures(wave_file, time, (vdd, take, ready, sagging, current))["step_ok_drops"] == 1
+
+
+def test_step_refuses_a_missing_step_few_frames_or_column(wave_file):
+    time = grid(3.2e-6)
+    vdd, take, ready, ok, current = step_wave(time)
+    with pytest.raises(dip.MeasureError, match="steps down 0"):
+        dip.measure_step(wave_file("step.dat", time, np.full_like(time, 3.6), take, ready, ok, current), VDDL)
+    late = np.where(time < 2.0e-6, 0.0, take)
+    with pytest.raises(dip.MeasureError, match="whole frames"):
+        dip.measure_step(wave_file("step.dat", time, vdd, late, ready, ok, current), VDDL)
+    with pytest.raises(dip.MeasureError, match="columns"):
+        dip.measure_step(wave_file("step.dat", time, vdd, take, ready, current), VDDL)
+
+
+def test_either_wants_exactly_one_waveform(tmp_path, wave_file):
+    with pytest.raises(dip.MeasureError, match="neither"):
+        dip.measure_either(tmp_path, VDDL)
+    time = grid(3.2e-6)
+    wave_file("step.dat", time, *step_wave(time))
+    assert dict(dip.measure_either(tmp_path, VDDL))["step_errors"] == 0
+    (tmp_path / "dip.dat").write_text("time v0\n")
+    with pytest.raises(dip.MeasureError, match="expected one"):
+        dip.measure_either(tmp_path, VDDL)
