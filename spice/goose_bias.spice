@@ -17,16 +17,19 @@ XMP2 pgate pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd
 XMN3 ib ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up
-* kick runs while sense is high: at once on pd release, and again once a copy of the core
-* current has stayed under the trickle from the source stack for about 0.7 us, which sense
-* takes to charge past the inverter. A legal supply step starves the core for only 50 to
-* 120 ns, so it does not kick mid-burst. The capacitor goes to vdd, so sense follows a rising
-* supply and the kick is on from the start of a ramp.
+* the kick runs while sense is high: at once on pd release, and again once the core copy has
+* stayed under the trickle for 0.5 to 1 us. A legal supply step starves the core for 10 to 80 ns,
+* which that delay rides out. The capacitor goes to vdd, so sense follows a rising supply and
+* the kick is on from the start of a ramp.
+* copy as xmn1, two to seven times the trickle once the core runs
 XMN4 sense ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 50 fF, sets the delay with the trickle
 XCS sense vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* presets sense high in power-down, minimum size
 XMP4 sense pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* trickle source, 0.1 to 0.25 uA, off in power-down
+* trickle, 0.1 to 0.24 uA from 3.0 to 3.6 V, off in power-down
+* eleven l = 20 devices in series, because the kit's models stop at l = 20
 XMS0 trickle0 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS1 trickle1 vss trickle0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 trickle2 vss trickle1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -41,6 +44,7 @@ XMS10 trickle10 vss trickle9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1
 XMS11 sense vss trickle10 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * kick logic
+* the wide pmos lifts the inverter threshold with vdd, so the delay moves less with the trickle
 XMP9 running sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.43 as=0.43 pd=3.58 ps=3.58
 XMN9 running sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP5 kick_mid pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
