@@ -23,7 +23,7 @@ xled anode vbias amled
 set wr_singlescale
 set wr_vecnames
 save v(take) v(ready) v(in) v(rst) i(v.xled.vaval) i(vvdd)
-tran 50p 2.6u
+tran 50p 2.6u 0 0.5n
 let supply = -i(vvdd)
 wrdata prbs.dat v(take) v(ready) i(v.xled.vaval) supply
 .endc

@@ -27,7 +27,7 @@ xled anode vbias amled
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(ready) v(xdut.ok) v(xdut.xdriver.tgn) i(vvbias)
-tran 100p 12u
+tran 100p 12u 0 0.5n
 wrdata ramp.dat v(vdd) v(ready) v(xdut.ok) v(xdut.xdriver.tgn) i(vvbias)
 .endc
 .end

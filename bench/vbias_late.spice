@@ -33,7 +33,7 @@ xled anode vbias amled
 set wr_singlescale
 set wr_vecnames
 save v(vbias) v(ready) v(take) i(v.xled.vaval) @d.xled.dfwd[id]
-tran 50p 4.45u
+tran 50p 4.45u 0 0.5n
 wrdata vbias_late.dat v(vbias) v(ready) v(take) i(v.xled.vaval) @d.xled.dfwd[id]
 .endc
 .end

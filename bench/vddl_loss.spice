@@ -24,7 +24,7 @@ xled anode vbias amled
 set wr_singlescale
 set wr_vecnames
 save v(vddl) v(ready) v(take) i(v.xled.vaval)
-tran 50p 7.4u
+tran 50p 7.4u 0 0.5n
 wrdata vddl_loss.dat v(vddl) v(ready) v(take) i(v.xled.vaval)
 .endc
 .end
