@@ -70,14 +70,34 @@ Long devices without a model
    L = 50 and 100 um gave "could not find a valid modelname", because the kit's models stop at
    L = 20 um. Long devices are series stacks of L = 20 um devices.
 
-Late start on a slow power-up (open)
-   On the 10 us ramp at cold corners the start-up kick ends at 1.6 to 1.8 V of vdd with only pA in
-   the core, because the kick turns on its own sense device as it pulls pgate down. The core then
-   builds up only at 10.6 us at ss_cold and 13 to 15 us at fs_cold (crossed-corner run). A leak on the
-   sense node gated by the kick, a four times wider sense copy, a level-sensitive kick with a weak
-   pull-up and a trickle current into ngate were tried. None helped enough (the best, 9.7 us at
-   ss_cold), and a level-sensitive start-up would draw about 0.1 uA for good, so the case is on the
-   list of open items.
+Late start on a slow power-up
+   The first start-up kicked once after pd, and its own sense ended it. The sense was a PMOS copy that
+   the kick turned on as it pulled pgate down, so on the 10 us ramp at cold corners the kick ended at
+   1.6 to 1.8 V of vdd with only pA in the core, and the core built up only at 10.6 us at ss_cold and 13
+   to 15 us at fs with -40 C. A leak on the sense node, a four times wider copy, a level-sensitive kick
+   with a weak pull-up and a trickle into ngate helped too little (9.7 us at ss_cold at best). The
+   start-up now re-arms. An eleven-device PMOS stack trickles 0.10 to 0.25 uA into a sense node with
+   50 fF to vdd, and an NMOS copy of the core current holds sense low while the core runs. Once the
+   copy stays under the trickle, sense passes an inverter after 0.52 to 0.97 us (tt, ss_cold, ff_hot,
+   fs and sf with -40 C, at 3.0 and 3.6 V) and the kick fires again. Power-down presets sense high, so
+   the kick fires at once on release, and the capacitor to vdd keeps it on from the start of a ramp.
+   The bias is now within 10 % of its settled current from vdd 1.57 to 2.20 V on the 10 and 100 us
+   ramps (bias_ramp bench), where fs with -40 C read 3.0 and 2.78 V before.
+
+Spread of the re-arm delay
+   With a minimum inverter on sense the delay ran from 0.50 us (sf with -40 C, 3.6 V) to 0.98 us
+   (ss_cold), because the trickle grows 1.6 times from 3.0 to 3.6 V while the inverter threshold barely
+   moves. A 1.5 um PMOS in the inverter and a 5 um square capacitor give 0.52 to 0.97 us. The trickle
+   falls with temperature, so the delay is 0.42 us at ff with -40 C and 3.6 V and 1.55 us at ss with
+   125 C and 3.0 V, outside 0.5 to 1 us (a private deck of bias and detector). This is on the list of
+   open items.
+
+Legal supply step
+   vdd stepping from 3.6 to 3.0 V in 10 ns takes the bias current below half of its settled value for 9
+   to 79 ns, and the kick stays off (sense peaks at 0.39 to 0.48 V). On the step back up the current
+   peaks at up to 3.4 times its settled value, against 3.0 times with the first start-up, because sense
+   couples through the copy's gate-drain capacitance. The dip bench steps vdd both ways mid-burst at
+   every corner with no error.
 
 Brown-out detector
 ------------------
@@ -105,38 +125,61 @@ Trip error from the bench ramp
 
 Comparator response slower than the plan's budget
    At 20 mV overdrive the first comparator responded in 358 ns falling and 610 ns rising at tt
-   (bod_response bench). Two causes were found. The latch swing coupled back through the pair onto the
-   460 kohm tap and took about half of the overdrive away, so PMOS cascodes with their gates on the
-   divider now sit between the pair and the latch, and capacitors across the divider (200 fF above
-   the tap, 280 fF below) and 480 fF on the filtered reference keep steps common-mode. A smaller
-   output mirror then gives 222/408 ns at tt, 264/466 ns at ss_cold and 173/343 ns at ff_hot. A
-   320 kohm resistor under the cross pair reached 110/172 ns at tt, but its hysteresis fell to 2 mV
-   in one sample at ff with -40 C and rose to 111 mV at ss with 125 C, so it was removed. Faster
-   loads or more current do not fit the matching and the 2.5 uA comparator budget, which is used up at
-   ff_hot (2.499 uA). The response rows stay on the list of open items.
+   (bod_response bench). The latch swing coupled back through the pair onto the 460 kohm tap and took
+   about half of the overdrive away, so PMOS cascodes with their gates on the divider were put between
+   the pair and the latch, and capacitors across the divider (200 fF above the tap, 280 fF below) and
+   480 fF on the filtered reference keep steps common-mode. A smaller output mirror gave 173 to 264 ns
+   falling and 343 to 466 ns rising over the corners, and a 320 kohm resistor under the cross pair
+   reached 110/172 ns at tt but let the hysteresis fall to 2 mV in one sample at ff with -40 C. The
+   comparator now has plain diode loads and takes its hysteresis from the divider. A PMOS driven by the
+   inverted output shorts two units at the top of the divider while bod_ok is high, the output node is
+   pulled up by twice the right-hand current and down by twice the left-hand one, built from whole load
+   units, and the tail is 3 uA. The response is 74.6 to 91.5 ns falling and 64.8 to 81.2 ns rising
+   over the three corners. Output mirrors of unequal device shapes first put both trips 80 mV high, and
+   a PMOS mirror at l of 1 gave a trip sigma of 37 mV, so the mirrors are whole units at l of 4.
 
-   A third attempt, run in a copy of the tree on the schematic blocks and not adopted, replaces the
-   cross-coupled loads by plain diode loads and takes the hysteresis from the divider: a PMOS driven by
-   the inverted output shorts a 37 kohm piece at its top while bod_ok is high, which gives 53 to 58 mV
-   at every corner. The output node is pulled up by twice the right-hand current and down by twice the
-   left-hand one, built from whole load units, and the tail is doubled to 3 uA. The response is 74 to
-   90 ns falling and 59 to 73 ns rising over the three corners, the falling trip stays at 2.827 to
-   2.878 V over 30 samples and the rising trip at mean + 3 sigma at 2.946 V at most. The comparator
-   then draws about 4.6 uA against the plan's 2.5 uA, and the idle current at tt rises from 5.75 to
-   7.88 uA. It is not adopted yet because it changes the plan (hysteresis and comparator budget), which
-   needs its own review, and because the whole-macro benches (wake, dip, collapse, prbs) and the model
-   bench were not run on it. Two of its own failures are kept here: output mirrors of unequal device
-   shapes put both trips 80 mV high, and a PMOS mirror at l of 1 gave a trip sigma of 37 mV.
+Chatter on supply ripple
+   The upper compensation capacitor first tied the tap to the top of the divider, so a decision reached
+   the tap only through the divider, about 260 ns, and the diode loads do not regenerate meanwhile. A
+   4 MHz ripple of 50 mV peak to peak on a slow sweep gave five edges of bod_ok and ok on the rising
+   sweep (tt). The capacitor now sits on the node that the hysteresis switch moves, and the bod_ripple
+   bench sees one edge each way at every corner.
+
+Hysteresis at the edge of its budget
+   Built from l = 20 units with 40 under the tap, the ratio gives 60 mV and the runs gave 58.6 to
+   60.2 mV. With 45 units under the tap it was 52.1 mV, and 50.7 mV at ff_hot over mismatch. The
+   divider now has 43 units of l = 18 under the tap, 59 above it and a hysteresis piece of two, for
+   trips of 2.847 and 2.902 V by ratio and 53.3 to 57.1 mV over 90 samples (bod bench).
+
+bod_ok pulse on release
+   Started from power-down, the tail step kicked the filtered reference up by about 0.27 V while the
+   tap was still recovering, the diode loads flooded, and bod_ok pulsed high for about 25 ns in a sixth
+   of the ff_hot samples, so the bod bench read a trip of 3.6 V. The foot of the reference sense now
+   waits for a 0.2 uA copy of ib to charge 100 fF, so the sense holds the output low through the
+   transient. Release to bod_ok takes up to 0.13 us longer at ss_cold (0.77 to 1.07 us).
+
+Operating point of the brown-out benches
+   With pd low at time 0 the operating point of the bod bench needed gmin stepping, which ngspice falls
+   back to without a stop. The bod, bod_response and bod_ripple benches hold pd high at time 0 and
+   release it at 1 us.
+
+Comparator current at ff_hot
+   The comparator draws 4.17 uA at tt and 3.65 uA at ss_cold besides its divider, but 5.82 uA at
+   ff_hot against the plan's 5 uA, because its current is about 4.2 times ib and ib is 1.76 times
+   larger at ff_hot than at ss_cold, while the response sets the tail at ss_cold. A tail of 2.5 times
+   ib gave 4.99 uA and a falling response of 101.3 ns at ss_cold, 2.75 times ib gave 5.40 uA, and
+   2.75 times ib with a quarter-current output mirror gave 4.58 uA but 148 and 118 ns. None is adopted,
+   and the figure is on the list of open items. The enabled idle current at tt is 7.86 uA against the
+   plan's 9 uA.
 
 Rising trip late on the 10 us ramp
-   ok rises at 3.023 V at tt on the ramp bench, 0.11 V above the rising trip, and at ss_cold only once
-   vdd has stopped at 3.0 V. The latch lags 100 to 300 ns on a 0.33 V/us ramp, and at cold corners
-   the bias starts late. The ramp_trip row is missed and listed. The third comparator attempt above
-   brings it to 2.946 V at tt and 2.948 V at ff_hot, but at ss_cold ok still rises only at 3.000 V: a
-   reduced deck of bias, detector and control shows the start-up branch kicking at vdd of about 1.5 V,
-   where the core cannot yet run at -40 C, and then letting go, so ib builds only about 0.9 us after
-   vdd has stopped. The rising trip seen approaches the trip of the slow bod bench as the ramp slows:
-   3.02 V on the 10 us ramp, 2.935 V on a 100 us trial ramp and 2.918 to 2.921 V on the 1 ms record.
+   ok rose at 3.023 V at tt on the ramp bench, 0.11 V above the rising trip, and at ss_cold only once
+   vdd had stopped at 3.0 V. The latch of the first comparator lagged 100 to 300 ns on the 0.33 V/us
+   ramp, and at cold corners the bias started late. The comparator with diode loads brought it to
+   2.946 V at tt and 2.948 V at ff_hot, but at ss_cold ok still rose only at 3.000 V, because the
+   start-up let go at a vdd of about 1.5 V, before the core could run at -40 C. With the start-up that
+   re-arms, ok rises at 2.947 to 2.950 V at the three corners, and at 2.943 and 2.948 V at fs and sf
+   with -40 C (crossed-corner configuration, schematic driver).
 
 Collapse not seen by a starved comparator
    On a fall of vdd from 3.3 to 1.0 V in 200 ns ok and ready stayed high for the whole 2 us, because
@@ -305,6 +348,16 @@ Whole-macro bench at a 100 ps step
    A whole-macro deck at a 100 ps maximum step costs about 21 s for each microsecond, and the first
    vref_loss deck stopped at 3.0 us with a time step too small (tt). vref_loss runs at a 1 ns maximum step.
    Its charges agree with runs at 0.2 and 0.5 ns within 0.01 pC (tt and ff_hot).
+
+Maximum step taken from the print step
+   ngspice limits the time step to the print step of a tran line that names no maximum step, so most
+   whole-macro benches ran at 50 or 100 ps throughout, mostly where nothing switches. prbs, ramp,
+   ramp_vref, vddl_loss and vbias_late now name a 0.5 ns maximum step, and the collapse bench 100 ns.
+   At tt the figures moved by 0.15 % at most (prbs energy 13.641 against 13.62 pJ, ramp trip 2.9502
+   against 2.9503 V, vddl_loss unchanged), and each run took a third to a fifth of the CPU time. The
+   pulse bench went from a 50 to a 100 ps step with its charges within 0.01 % at ss_cold, and now starts
+   its bits at 50 ns instead of 200 ns. The PRBS bench ended 4.4 us after its sixteenth bit and now ends
+   at 2.6 us.
 
 Planted fault crashing the model bench
    With the brown-out divider tap moved up one segment, the trips fall near 2.4 V, so the model is
