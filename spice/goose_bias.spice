@@ -17,14 +17,16 @@ XMP2 pgate pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd
 XMN3 ib ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up
-* the kick runs while sense is high: at once on pd release, and again once the core copy has
-* stayed under the trickle for 0.5 to 1 us. A legal supply step starves the core for 10 to 80 ns,
-* which that delay rides out. The capacitor goes to vdd, so sense follows a rising supply and
-* the kick is on from the start of a ramp.
+* the kick runs while timer is high: at once on pd release, and again once the core copy has
+* stayed under the trickle for 0.5 to 1 us. Sense only detects the stop (0.1 to 0.35 us).
+* The delay comes from a poly resistor into a gate-oxide capacitor, because a mos trickle
+* into a capacitor spreads it over 2.8 to 3.7x across process, supply and temperature.
+* A legal supply step starves the core for 10 to 80 ns, which that delay rides out.
 * copy as xmn1, two to seven times the trickle once the core runs
 XMN4 sense ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 50 fF, sets the delay with the trickle
-XCS sense vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 8 fF, lets sense follow a rising supply so the kick is on from the start of a ramp.
+* Less lets the copy's leakage hold sense low on a 10 us ramp at fs and 125 C.
+XCS sense vdd sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * presets sense high in power-down, minimum size
 XMP4 sense pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -43,10 +45,31 @@ XMS9 trickle9 vss trickle8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 
 XMS10 trickle10 vss trickle9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS11 sense vss trickle10 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* stop detector
+* the wide nmos puts the threshold near 1 V, so sense flips early after the stop
+XMP10 sense_n sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN10 sense_n sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* delay timer, about 0.7 us at tt
+* switch and reset, minimum size
+XMP11 charge sense_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN11 timer sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1 Mohm in five pieces of the core resistor's width
+XR2 charge timer1 vss sky130_fd_pr__res_high_po_0p35 l=200
+XR3 timer1 timer2 vss sky130_fd_pr__res_high_po_0p35 l=200
+XR4 timer2 timer3 vss sky130_fd_pr__res_high_po_0p35 l=200
+XR5 timer3 timer4 vss sky130_fd_pr__res_high_po_0p35 l=200
+XR6 timer4 timer vss sky130_fd_pr__res_high_po_0p35 l=200
+* about 0.65 pF of gate oxide to vdd, inverted over the whole swing. A mim capacitor here
+* moves with the resistor's corner (res and cap high together) and widens the delay to 2.2x.
+XCT vdd timer vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* presets timer high in power-down, so the kick fires at once after any pd pulse
+XMP12 timer pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * kick logic
-* the wide pmos lifts the inverter threshold with vdd, so the delay moves less with the trickle
-XMP9 running sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.43 as=0.43 pd=3.58 ps=3.58
-XMN9 running sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the wide pmos puts the threshold near half of vdd
+XMP9 running timer vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.43 as=0.43 pd=3.58 ps=3.58
+XMN9 running timer vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP5 kick_mid pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP6 kick running kick_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN5 kick running vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -69,5 +92,11 @@ C4 kick vss 2f
 C6 running vss 2f
 * estimated wire load
 C5 ib vss 10f
+* estimated wire load
+C7 sense_n vss 2f
+* estimated wire load
+C8 charge vss 2f
+* estimated wire load
+C9 timer vss 5f
 
 .ends goose_bias
