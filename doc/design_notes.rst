@@ -78,19 +78,24 @@ Late start on a slow power-up
    with a weak pull-up and a trickle into ngate helped too little (9.7 us at ss_cold at best). The
    start-up now re-arms. An eleven-device PMOS stack trickles 0.10 to 0.25 uA into a sense node with
    50 fF to vdd, and an NMOS copy of the core current holds sense low while the core runs. Once the
-   copy stays under the trickle, sense passes an inverter after 0.52 to 0.97 us (tt, ss_cold, ff_hot,
-   fs and sf with -40 C, at 3.0 and 3.6 V) and the kick fires again. Power-down presets sense high, so
+   copy stays under the trickle for 0.5 to 1 us, the kick fires again (see the next entry). Power-down presets sense high, so
    the kick fires at once on release, and the capacitor to vdd keeps it on from the start of a ramp.
-   The bias is now within 10 % of its settled current from vdd 1.57 to 2.20 V on the 10 and 100 us
-   ramps (bias_ramp bench), where fs with -40 C read 3.0 and 2.78 V before.
+   The bias is now within 10 % of its settled current from vdd 1.49 to 2.12 V on the 10 and 100 us
+   ramps at the three corners of goose.toml and at fs and sf with -40 C (bias_ramp bench), where fs
+   with -40 C read 3.0 and 2.78 V before.
 
 Spread of the re-arm delay
-   With a minimum inverter on sense the delay ran from 0.50 us (sf with -40 C, 3.6 V) to 0.98 us
-   (ss_cold), because the trickle grows 1.6 times from 3.0 to 3.6 V while the inverter threshold barely
-   moves. A 1.5 um PMOS in the inverter and a 5 um square capacitor give 0.52 to 0.97 us. The trickle
-   falls with temperature, so the delay is 0.42 us at ff with -40 C and 3.6 V and 1.55 us at ss with
-   125 C and 3.0 V, outside 0.5 to 1 us (a private deck of bias and detector). This is on the list of
-   open items.
+   The first start-up that re-armed timed the re-arm with its MOS trickle charging 50 fF of MIM. The
+   delay spread 3.7 times over the corners, from 0.42 us at ff with -40 C and 3.6 V to 1.55 us at ss
+   with 125 C and 3.0 V, because mobility takes the trickle down about 1.9 times from -40 to 125 C,
+   the trickle rises 1.65 times from 3.0 to 3.6 V, and the MIM corner adds 12 %. A gate-oxide capacitor
+   in place of the MIM (2.84 times) and detectors on the NMOS or PMOS threshold (2.78 to 2.95 times)
+   helped too little, because without a reference a cancelled mobility costs vdd sensitivity. The sense
+   node now only detects the stop, with 8 fF and an inverter that trips near 1 V, and a 1 Mohm
+   res_high_po charging a 0.65 pF gate-oxide PMOS capacitor sets the delay. A MIM there moved with the
+   resistor's corner (1.55 times from those corners alone). The delay is 0.53 to 0.96 us at the eleven
+   corners of goose.toml and the crossed-corner configuration, at 3.0 and 3.6 V (a private deck of bias
+   and detector with the core stopped through a switch on ngate).
 
 Legal supply step
    vdd stepping from 3.6 to 3.0 V in 10 ns takes the bias current below half of its settled value for 9
