@@ -12,6 +12,9 @@ module goose_sleep_controller #(
   localparam int BIT_CLOCKS = 8;
   localparam int IDLE_CLOCKS = IDLE_BITS * BIT_CLOCKS;
   localparam int COUNT_WIDTH = $clog2(IDLE_CLOCKS + 1);
+  // 1.6 us at 80 MHz, about five time constants of the comparator's filter on vref
+  localparam int VREF_CLOCKS = 128;
+  localparam int VREF_WIDTH = $clog2(VREF_CLOCKS + 1);
 
   // the last frame and the encoder's quiet clocks after it take up to 15
   // clocks from the fall of valid, and pd must not rise inside them
@@ -38,6 +41,21 @@ module goose_sleep_controller #(
   assign ready_sync = ready_stages[1];
   assign vref_sync  = vref_stages[1];
 
+  // vref settling
+  // the comparator sees vref through a filter of up to 310 ns, so a reference
+  // that has just returned still loses to the divider tap below the trip.
+  // pd is released only after VREF_CLOCKS clocks of vref_ok in a row.
+  logic [VREF_WIDTH-1:0] vref_count;
+  logic                  vref_settled;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) vref_count <= '0;
+    else if (!vref_sync) vref_count <= '0;
+    else if (!vref_settled) vref_count <= vref_count + 1'b1;
+  end
+
+  assign vref_settled = vref_count == VREF_WIDTH'(VREF_CLOCKS);
+
   // sleep state
   // wake_pending holds the first wake after reset and any wake asked for by
   // valid. pd is released only while the synchronised ready reads low, so
@@ -52,7 +70,7 @@ module goose_sleep_controller #(
   logic                   wake;
   logic                   sleep;
 
-  assign wake  = pd && vref_sync && !ready_sync && (wake_pending || valid);
+  assign wake  = pd && vref_settled && !ready_sync && (wake_pending || valid);
   assign sleep = !pd && !valid && ready_sync && idle_count == COUNT_WIDTH'(IDLE_CLOCKS - 1);
 
   always_ff @(posedge clk or negedge rst_n) begin

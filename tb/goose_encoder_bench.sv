@@ -4,6 +4,7 @@ module goose_encoder_bench;
 
   localparam int IDLE_BITS = 8;
   localparam int IDLE_CLOCKS = IDLE_BITS * 8;
+  localparam int VREF_CLOCKS = 128;
   localparam real PERIOD = 12.5;
   localparam real BIT_NS = 100.0;
   localparam real ONSET_A = 10e-6;
@@ -155,7 +156,8 @@ module goose_encoder_bench;
 
   // sleep controller rules
   // clocks are counted on the edges that the controller sees. its ready and
-  // vref_ok synchronisers lag two clocks, so pd may move up to four clocks late.
+  // vref_ok synchronisers lag two clocks, so pd may move up to four clocks late,
+  // and pd is released only after 1.6 us (VREF_CLOCKS) of vref_ok.
   int   vref_high_clocks = 0;
   int   vref_low_clocks = 0;
   logic first_wake = 1'b1;
@@ -192,7 +194,7 @@ module goose_encoder_bench;
 
       if (pd_before === 1'b1 && pd === 1'b0) begin
         if (ready_low_clocks < 2) fail($sformatf("pd is released after ready was seen low on %0d clocks", ready_low_clocks));
-        if (vref_high_clocks < 3) fail($sformatf("pd is released after vref_ok was seen high on %0d clocks", vref_high_clocks));
+        if (vref_high_clocks < VREF_CLOCKS) fail($sformatf("pd is released after vref_ok was seen high on %0d clocks", vref_high_clocks));
         if (!first_wake && valid !== 1'b1) fail("pd is released without new data");
         first_wake = 1'b0;
       end
@@ -205,7 +207,7 @@ module goose_encoder_bench;
       end
 
       if (pd === 1'b1 && ready === 1'b0) ready_low_clocks++;
-      if (pd === 1'b1 && (valid === 1'b1 || first_wake) && vref_high_clocks >= 3 && ready_low_clocks >= 3) waiting_clocks++;
+      if (pd === 1'b1 && (valid === 1'b1 || first_wake) && vref_high_clocks >= VREF_CLOCKS + 3 && ready_low_clocks >= 3) waiting_clocks++;
       if (waiting_clocks > 4 && !late_reported) begin
         fail("pd is not released on new data");
         late_reported = 1'b1;
