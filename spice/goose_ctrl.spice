@@ -22,13 +22,13 @@ XMR3 lost vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.44 pd
 XMR4 present gone vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR5 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* vdd good, one pmos threshold under vdd, and pulled to 0 below two thresholds
-* (about 2.1 V at ss_cold and 1.5 V at ff_hot). the 32 long loads gated by vddl draw 15 to 50 nA.
-* the capacitor to vdd drags good down with a fast collapse, which the loads alone would follow
-* only in microseconds.
+* vdd good, two pmos diode drops under vdd
+* good follows vdd down through the capacitor on a fast fall, so the same two drops set the trip at
+* any fall rate. it must lie above the vdd at which the comparator starves, about 1.7 pmos thresholds,
+* and below the legal 3.0 V. the 32 long loads gated by vddl draw 15 to 50 nA.
 XMD1 stack pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD2 diode diode stack stack sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3 good vss diode diode sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD2 diode diode stack stack sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 good good diode diode sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD4 good vddl load1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD5 load1 vddl load2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD6 load2 vddl load3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -61,13 +61,15 @@ XMD32 load28 vddl load29 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as
 XMD33 load29 vddl load30 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD34 load30 vddl load31 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD35 load31 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCD vdd good sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* ten times the node's own load, so good keeps nine tenths of a fast fall
+XCD vdd good sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * collapse flag on vddl, high while good is low
-* vddl stays up when vdd collapses, so this stage keeps its drive down to vdd = 0
+* vddl stays up when vdd collapses, so this stage keeps its drive down to vdd = 0. the long pmos
+* and wide nmos hold its threshold near the nmos threshold, where vddl moves it least.
 XMD36 collapse_top pd_h vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD37 collapse good collapse_top vddl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD38 collapse good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD37 collapse good collapse_top vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD38 collapse good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD39 collapse pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * collapsed = collapse or (collapsed and bod_ok), minimum size
@@ -96,6 +98,22 @@ XMN2 ok pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 p
 XMN3 ok bad vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN4 ok lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN7 ok collapsed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* collapse held for about 100 ns after it clears, on vddl
+* on a return of vdd within tens of ns the comparator, still unbiased, can drive bod_ok high for
+* 20 to 30 ns below the rising trip after the latch below has let go. the weak pull-up and 40 fF
+* stretch the end of the collapse over that. held rises at once with collapse.
+XMH1 collapse_n collapse vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH2 collapse_n collapse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCH collapse_n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XMH3 held collapse_n vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH4 held collapse_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ok held low from the vddl side
+* below about 1 V of vdd no vdd-side device can pull ok down, and the ready stage would see it
+* between its two thresholds and keep ready's charge. four times the width of the nor's pmos
+* stack, so it wins while held outlasts the latch.
+XMN10 ok held vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ready on vddl
 * wide for the 1.62 V supply at -40 C, where the 5 V pmos has under 0.5 V of drive
