@@ -23,14 +23,14 @@ rvref_ok logic vref_ok 1k
 * valid falls once the first wake has sent its first bits even at ss_cold,
 * so the controller raises pd two idle bits later, and valid returns
 * after that
-vvalid valid_src 0 pwl(0 {vddl} 2.9u {vddl} 2.9001u 0 3.3u 0 3.3001u {vddl})
+vvalid valid_src 0 pwl(0 {vddl} 3.7u {vddl} 3.7001u 0 4.1u 0 4.1001u {vddl})
 rvalid valid_src valid 1k
 
 xlogic clk rst_n ready valid vref_ok in rst take pd_logic data logic 0 goose_logic_stim
 
-* bench power-down until 1 us, and for two clocks at 5.2 us, on top of the
-* controller's pd
-vpd pd_src 0 pwl(0 {vddl} 1u {vddl} 1.0001u 0 5.2u 0 5.2001u {vddl} 5.225u {vddl} 5.2251u 0)
+* bench power-down until 1.8 us, after the controller's 1.6 us wait for vref_ok,
+* and for two clocks at 6 us, on top of the controller's pd
+vpd pd_src 0 pwl(0 {vddl} 1.8u {vddl} 1.8001u 0 6u 0 6.0001u {vddl} 6.025u {vddl} 6.0251u 0)
 xor_pd pd_src pd_logic 0 0 logic logic pd sky130_fd_sc_hd__or2_2
 
 xdut in rst pd ready vref anode vdd vddl 0 goose_tx
@@ -40,7 +40,7 @@ xled anode vbias amled
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ready) v(in) v(valid) v(pd_logic) i(v.xled.vaval)
-tran 50p 7.1u
+tran 50p 7.9u
 wrdata wake.dat v(pd) v(ready) v(in) i(v.xled.vaval)
 .endc
 .end

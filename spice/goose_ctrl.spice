@@ -24,9 +24,11 @@ XMR5 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12
 
 * vdd good, two pmos diode drops under vdd
 * good follows vdd down through the capacitor on a fast fall, so the same two drops set the trip at
-* any fall rate. it must lie above the vdd at which the comparator starves, about 1.7 pmos thresholds,
-* and below the legal 3.0 V. the 32 long loads gated by vddl draw 15 to 50 nA.
-XMD1 stack pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* any fall rate: 1.60 to 2.86 V over seven corners and vddl 1.62 to 1.98 V. it must lie above the
+* vdd at which the comparator starves, which also scales with the pmos threshold, and below the
+* legal 3.0 V. l of 0.7 trades the two: shorter diodes lose threshold at hot corners, longer ones
+* reach 2.98 V at ss_cold with vddl 1.98 V. the 32 long loads gated by vddl draw 15 to 50 nA.
+XMD1 stack pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2 diode diode stack stack sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD3 good good diode diode sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD4 good vddl load1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -66,7 +68,8 @@ XCD vdd good sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * collapse flag on vddl, high while good is low
 * vddl stays up when vdd collapses, so this stage keeps its drive down to vdd = 0. the long pmos
-* and wide nmos hold its threshold near the nmos threshold, where vddl moves it least.
+* and wide nmos put its threshold near the nmos threshold. both devices are in weak inversion there
+* at cold corners, so vddl still moves the trip by about 0.2 V over its range.
 XMD36 collapse_top pd_h vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD37 collapse good collapse_top vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD38 collapse good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -75,7 +78,7 @@ XMD39 collapse pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as
 * collapsed = collapse or (collapsed and bod_ok), minimum size
 * it outlasts the collapse until the comparator has gone low, because a comparator that starved
 * before it decided still holds bod_ok high when vdd comes back past the good threshold. collapse
-* swings to vddl only, which leaves xmf1 off because collapse is high only while vdd is low.
+* swings to vddl only, so near the top of the trip xmf1 is weakly on, and xmf4 overrides it.
 XMF1 latch_mid collapse vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMF2 collapsed_n collapsed latch_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMF3 collapsed_n bod_ok latch_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -101,7 +104,7 @@ XMN7 ok collapsed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0
 
 * collapse held for about 100 ns after it clears, on vddl
 * on a return of vdd within tens of ns the comparator, still unbiased, can drive bod_ok high for
-* 20 to 30 ns below the rising trip after the latch below has let go. the weak pull-up and 40 fF
+* 20 to 30 ns below the rising trip after the latch above has let go. the weak pull-up and 40 fF
 * stretch the end of the collapse over that. held rises at once with collapse.
 XMH1 collapse_n collapse vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMH2 collapse_n collapse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

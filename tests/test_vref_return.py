@@ -13,9 +13,9 @@ PEAK, TAU = 1.4e-3, 2.7e-9
 LOW_END = 3.0e-6 + 0.2e-6 / 6
 
 
-def scene(path, ready_spans, vdd_points=(2.7, 2.7, 3.3, 3.3), vref_top=1.2):
-    """vdd at 2.7 V until 3 us and back over 200 ns, vref up over 1.0 to 1.1 us, bit 0 frames, and a
-    packet in every in window that lies inside a ready span."""
+def scene(path, ready_spans, vdd_points=(2.7, 2.7, 3.3, 3.3), vref_top=1.2, pd_spans=((0, 0.1e-6),)):
+    """vdd at 2.7 V until 3 us and back over 200 ns, vref up over 1.0 to 1.1 us, bit 0 frames, pd high
+    over pd_spans, and a packet in every in window that lies inside a ready span."""
     time = grid(4.5e-6)
     vdd = np.interp(time, np.array([0, 3.0, 3.2, 4.5]) * US, vdd_points)
     vref = np.interp(time, np.array([0, 1.0, 1.1, 4.5]) * US, [0, 0, vref_top, vref_top])
@@ -24,7 +24,7 @@ def scene(path, ready_spans, vdd_points=(2.7, 2.7, 3.3, 3.3), vref_top=1.2):
     for rise, fall in windows:
         if any(start < rise and fall < stop for start, stop in ready_spans):
             current += packet(time, rise + 2e-9, PEAK, TAU, fall)
-    return write_wave(path, time, vdd, vref, square(time, ready_spans, VDDL), current)
+    return write_wave(path, time, vdd, vref, square(time, ready_spans, VDDL), current, square(time, pd_spans, VDDL))
 
 
 def figures(path):
@@ -66,6 +66,14 @@ def test_vdd_that_never_returns_fails(tmp_path):
 def test_vdd_that_starts_above_the_trip_fails(tmp_path):
     with pytest.raises(MeasureError, match="starts at"):
         figures(scene(tmp_path / "high.dat", [(3.4e-6, 4.5e-6)], vdd_points=(3.3, 3.3, 3.3, 3.3)))
+
+
+def test_pd_held_until_vdd_returns_fails(tmp_path):
+    # a controller that keeps pd high until vdd is back tests nothing
+    with pytest.raises(MeasureError, match="pd is not low"):
+        figures(scene(tmp_path / "asleep.dat", [(3.4e-6, 4.5e-6)], pd_spans=((0, 3.1e-6),)))
+    # released at 2.5 us, after vref is back and before vdd returns
+    assert figures(scene(tmp_path / "late.dat", [(3.4e-6, 4.5e-6)], pd_spans=((0, 2.5e-6),)))["packets"] == 0
 
 
 def test_vref_that_never_returns_fails(tmp_path):
