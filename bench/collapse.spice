@@ -34,7 +34,7 @@ xled anode vbias amled
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vbias) v(ready) v(xdut.ok) v(take) i(v.xled.vaval)
-tran 50p 5.35u
+tran 50p 5.35u 0 100n
 wrdata collapse.dat v(vdd) v(vbias) v(ready) v(xdut.ok) v(take) i(v.xled.vaval)
 .endc
 .end
