@@ -24,13 +24,15 @@ XMR5 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12
 
 * vdd good, two pmos diode drops under vdd
 * good follows vdd down through the capacitor on a fast fall, so the same two drops set the trip at
-* any fall rate: 1.60 to 2.86 V over seven corners and vddl 1.62 to 1.98 V. it must lie above the
-* vdd at which the comparator starves, which also scales with the pmos threshold, and below the
-* legal 3.0 V. l of 0.7 trades the two: shorter diodes lose threshold at hot corners, longer ones
-* reach 2.98 V at ss_cold with vddl 1.98 V. the 32 long loads gated by vddl draw 15 to 50 nA.
+* any fall rate: 1.43 to 2.73 V falling and 1.50 to 2.75 V rising over seven corners and vddl 1.62
+* to 1.98 V. the trip should lie above the vdd at which the comparator starves, which also scales
+* with the pmos threshold, but the release must stay under the lowest rising trip of the comparator
+* (2.85 V). a comparator that rises first would find the latch below still set and hold ok low.
+* longer diodes lift the hot corners and reach 2.98 V at ss_cold with vddl 1.98 V. the 32 long
+* loads gated by vddl draw 15 to 50 nA.
 XMD1 stack pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD2 diode diode stack stack sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD3 good good diode diode sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2 diode diode stack stack sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 good good diode diode sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD4 good vddl load1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD5 load1 vddl load2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD6 load2 vddl load3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
