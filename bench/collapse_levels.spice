@@ -26,6 +26,9 @@ cready ready 0 20f
 xdut in rst pd ready vref anode vdd vddl 0 goose_tx
 xled anode vbias amled
 
+* the divider tap and vref give the sample's own falling trip
+* a 10 ns maximum step let the switch gate rise for 50 ns at the end of a fast fall, which no finer
+* step shows
 .save v(vdd) v(ready) v(xdut.ok) v(xdut.xdriver.tgn) v(xdut.xbod.tap) v(vref)
 .tran 1n {hold_end + fall + 1.2u} 0 4n
 
