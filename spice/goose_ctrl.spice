@@ -24,7 +24,7 @@ XMR5 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12
 
 * vdd good, two pmos diode drops under vdd
 * good follows vdd down through the capacitor on a fast fall, so the same two drops set the trip at
-* any fall rate: 1.43 to 2.73 V falling and 1.50 to 2.75 V rising over seven corners and vddl 1.62
+* any fall rate: 1.43 to 2.73 V falling and 1.50 to 2.75 V rising over nine corners and vddl 1.62
 * to 1.98 V. the trip should lie above the vdd at which the comparator starves, which also scales
 * with the pmos threshold, but the release must stay under the lowest rising trip of the comparator
 * (2.85 V). a comparator that rises first would find the latch below still set and hold ok low.
