@@ -8,8 +8,9 @@ from ramp import TRIP_FLOOR
 
 # the highest falling trip that the specification allows
 TRIP_CEILING = 2.95
-# the lowest rising trip: the lowest falling trip and the smallest hysteresis
-RISE_FLOOR = TRIP_FLOOR + 0.05
+# the smallest hysteresis of the plan, and the lowest rising trip that it allows
+HYSTERESIS_FLOOR = 0.05
+RISE_FLOOR = TRIP_FLOOR + HYSTERESIS_FLOOR
 
 
 def first_after(edges, instant, what):
@@ -26,7 +27,8 @@ def measure(path, vddl):
     judged from the sample's own trip as the specification asks, and the lag of the tap behind vdd
     is not counted. ready_fall_ns is how long ready stays above half of vddl after the trip (zero if
     it falls ahead of it). From two bits after the trip until vdd is back above RISE_FLOOR, every
-    interval of ready above half of vddl is a violation. From the trip until then, every rise of the
+    interval of ready above half of vddl is a violation. vdd is back once it passes the sample's own
+    falling trip plus the smallest hysteresis, and never below RISE_FLOOR. From the trip until then, every rise of the
     switch nmos gate through half of vdd while the gate itself is rising is a closure; a gate left
     floating above a falling vdd is not one."""
     wave = read(path, ["vdd", "ready", "ok", "gate", "tap", "vref"])
@@ -46,7 +48,8 @@ def measure(path, vddl):
         raise MeasureError(f"divider ratio {ratio:.3f} out of range")
     level = float(np.mean(wave["vref"][settled])) / ratio
     trip = min(first_after(crossings(time, vdd, level, "fall"), woken, f"vdd never falls through the trip at {level:.3f} V"), floor)
-    back = first_after(crossings(time, vdd, RISE_FLOOR, "rise"), trip, f"vdd does not return above {RISE_FLOOR} V")
+    rise = max(level + HYSTERESIS_FLOOR, RISE_FLOOR)
+    back = first_after(crossings(time, vdd, rise, "rise"), trip, f"vdd does not return above {rise:.3f} V")
     fall = first_after(crossings(time, ready, vddl / 2, "fall"), start, "ready never falls")
     if np.interp(back, time, ready) > vddl / 2:
         ready_back = back

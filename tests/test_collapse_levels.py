@@ -34,7 +34,7 @@ def run(wave_file, stop=5e-6, **changes):
 def test_known_answer_fast_fall(wave_file):
     figures = run(wave_file)
     trip = 1e-6 + 50e-9 * (3.3 - 1.2 / RATIO) / 2.3
-    back = 3e-6 + 50e-9 * (collapse_levels.RISE_FLOOR - 1.0) / 2.3
+    back = 3e-6 + 50e-9 * (1.2 / RATIO + collapse_levels.HYSTERESIS_FLOOR - 1.0) / 2.3
     assert figures["trip_v"] == pytest.approx(1.2 / RATIO, abs=2e-3)
     assert figures["ready_fall_ns"] == pytest.approx((1.10005e-6 - trip) * 1e9, abs=1.0)
     assert figures["ready_back_us"] == pytest.approx((4.00005e-6 - back) * 1e6, abs=2e-3)
@@ -71,6 +71,10 @@ def test_late_fall_and_ready_high_while_vdd_is_low(wave_file):
     assert run(wave_file, extra_ready=(2e-6, 2.1e-6))["ready_violations"] == 1
     # ready back with vdd still at the depth
     assert run(wave_file, ready_back=3.01e-6)["ready_violations"] == 1
+    # back on a 2 us return at vdd 2.88 V, above the lowest legal rising trip but under the sample's
+    # own 2.857 V trip plus 50 mV of hysteresis, and at 2.92 V, above both
+    assert run(wave_file, stop=8e-6, fall=2e-6, ready_fall=1.5e-6, ready_back=4.635e-6)["ready_violations"] == 1
+    assert run(wave_file, stop=8e-6, fall=2e-6, ready_fall=1.5e-6, ready_back=4.67e-6)["ready_violations"] == 0
     # ready falling ahead of the trip is no later than it
     assert run(wave_file, ready_fall=1.008e-6)["ready_fall_ns"] == 0
 
