@@ -40,7 +40,7 @@ xled anode vbias amled
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ready) v(in) v(valid) v(pd_logic) i(v.xled.vaval)
-tran 50p 7.9u
+tran 50p 7.9u 0 0.5n
 wrdata wake.dat v(pd) v(ready) v(in) i(v.xled.vaval)
 .endc
 .end
