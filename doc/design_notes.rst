@@ -196,8 +196,47 @@ Collapse not seen by a starved comparator
    after vdd passes 2.95 V (collapse bench). A first draft, a vddl inverter against a PMOS and NMOS
    stack, moved one to one with vddl and tripped at 3.19 V at fs with -40 C and vddl 1.98 V. Without
    the coupling capacitor a 200 ns fall was caught only near 0 V. A static replica drew 72 to 226 nA.
-   Falls in 200 ns to 1.45 to 1.65 V at ss_cold still take 221 to 278 ns (a deck that is not kept),
-   which is on the list of open items.
+   Falls in 200 ns to 1.45 to 1.65 V at ss_cold still took 221 to 278 ns (a deck that is not kept),
+   and the next entries close that.
+
+Collapse seen late at mid depths
+   On a fast fall the node good follows vdd through its capacitor, so the gate-grounded PMOS dropped
+   out and the trip became one diode drop plus the threshold of the vddl stage, 1.4 to 1.9 V, below
+   where the comparator starves. A fall to 1.8 V in 50 ns kept ready high 218 ns at tt and 378 ns at
+   ss_cold, and at 0.6 V nothing pulled ok down, so ready kept its charge for 1067 ns at ss_cold
+   (collapse_levels bench, first version). Two PMOS diodes now set the trip at any fall rate (1.43 to
+   2.73 V falling over nine corners and both ends of vddl), the capacitor to vdd is 128 fF, and the
+   collapse flag on vddl pulls ok low through a 2 um NMOS that needs nothing from vdd. ready falls 28 to
+   164 ns after the trip at every depth and corner of the collapse_levels rows.
+
+Diode length against the collapse latch
+   Diodes of l = 0.7 lifted the trip at the hot corners but released at 2.89 V at ss_cold with vddl
+   1.98 V, above the comparator's lowest rising trip, so a comparator that rises first would find the
+   latch still set and hold ok low for good. l = 0.5 releases at 2.75 V at most, 0.10 V under that
+   trip. Falls in 50 ns to 1.6 to 2.2 V at ff_hot are left to the comparator (up to 184 ns), and at ff
+   with -40 C a fall to 2.2 V takes 255 ns. A 288 fF coupling capacitor (207 ns) and a current-limited
+   collapse stage (trip moved from 2.81 to 3.02 V at ss_cold) were tried and not adopted. The crossed
+   corner is on the list of open items.
+
+vddl moves the collapse stage
+   Both devices of the collapse stage are in weak inversion at its threshold at cold corners, so vddl
+   from 1.62 to 1.98 V moves the trip by about 0.2 V. A current-limited pull-up made it worse, because
+   the input PMOS stays in weak inversion.
+
+ready back early on a fast return
+   On a return from 1.0 V in 50 ns at tt, the unbiased comparator drove bod_ok high for about 20 ns at
+   vdd 2.3 to 3.1 V after the collapse latch had let go, and ready rose at 2.47 V. A copy of the collapse
+   flag (a weak pull-up into 40 fF) clears about 100 ns after the flag and holds ok low over it.
+
+Coarse step fakes a switch closure
+   With a 10 ns maximum step the switch gate showed a 50 ns rise to vdd at the end of a 50 ns fall,
+   which finer steps do not show. collapse_levels runs at 4 ns.
+
+Reference returning under the sleep controller
+   With pd released two clocks after vref_ok, ready was high 595 to 675 ns at vdd 2.7 V, because the
+   comparator sees vref through its filter. The sleep controller now waits 128 clocks (1.6 us) of
+   vref_ok, and driven through it the vref_return bench gives no ready and no packet at every corner.
+   The wake bench moved its power-down and data edges by 0.8 us to keep its three wakes.
 
 Reference absent
    With vref at 0 V the divider tap always beat the reference input of the pair, so bod_ok was high at

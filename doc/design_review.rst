@@ -12,7 +12,12 @@ from its layout and the other blocks as schematics, unless a row says otherwise.
 parameter runs of the real-number model, and V2 to V5 by a reviewer who had no part in the reference
 sense or the sleep controller and was given them with the requirements and the plan. That reviewer
 worked the cases by hand and by short runs of kept decks on the schematic blocks with the extracted
-driver. The current figures of every row are in the README.
+driver. E1 to E9 come from a review of the built macro and of the changed plan (a comparator with
+divider hysteresis, a start-up that re-arms, every block drawn) by a reviewer who had no part in them,
+who worked by reading, hand calculation and short runs of private decks on the schematic bias,
+detector and control blocks. Their figures after the fix come from ``signoff sim signoff/goose.toml
+BENCH`` and from ``signoff run signoff/goose.toml``, with goose_driver extracted and the other blocks as
+schematics. The current figures of every row are in the README.
 
 Findings
 --------
@@ -133,15 +138,17 @@ Findings
      - Medium
      - The ramp measurement fails when ok never rises with vdd at or above 2.80 V, and its test has an
        undecided wave.
-     - ramp_trip row: missed, ok rises at 3.02 V at tt and only once vdd has stopped at 3.0 V at
-       ss_cold, against 2.97 V. Listed.
+     - ramp_trip row: ok rises at 2.947 to 2.950 V since the comparator with diode loads and the
+       start-up that re-arms (E1). It read 3.02 V at tt, and 3.0 V at ss_cold once vdd had stopped,
+       with the first comparator.
    * - D4
      - Comparator response 232 and 389 ns at 20 mV overdrive, from a deck that was not kept.
      - Low
      - Cascodes between the pair and the latch, capacitors across the divider and a smaller output
        mirror. The slow dip is judged too.
-     - bod_response bench and rows bod_response_fall and bod_response_rise: 173 to 264 ns and 343 to
-       466 ns, missed and listed. dip_slow row (2 us dip, judged from each sample's own trip): no error.
+     - bod_response bench and rows bod_response_fall and bod_response_rise: 74.6 to 91.5 ns and 64.8 to
+       81.2 ns with the comparator with diode loads (173 to 264 ns and 343 to 466 ns with the first
+       one). dip_slow row (2 us dip, judged from each sample's own trip): no error.
    * - D5
      - Charge 4.315 pC at ss with 125 C before any layout parasitic.
      - Medium
@@ -154,9 +161,8 @@ Findings
      - High
      - A detector in goose_ctrl that needs no bias, tripping at 1.38 to 2.24 V and never at a legal vdd,
        and a latch that holds ok low until bod_ok has fallen.
-     - collapse bench and row: ready falls 133 to 168 ns after vdd passes 2.95 V and no error at any
-       corner. Falls to 1.45 to 1.65 V at ss_cold take 221 to 278 ns, which is on the list of open
-       items.
+     - collapse bench and row: ready falls 76 to 91 ns after vdd passes 2.95 V and no error at any
+       corner. Other depths are E8.
    * - V1
      - Reference absent. With vref at 0 V the divider tap always beats the reference input of the pair,
        so the macro becomes ready at any vdd, 64 ns after pd is released at tt.
@@ -178,7 +184,8 @@ Findings
        low, mid-burst too, and the datasheet ties vref_ok to vref within its tolerance.
      - encoder_bench drops vref_ok mid-burst and raises valid while it is low (0 failures; the sticky
        rule of the first controller gives 7). vref_return bench with rows vref_return_ready and
-       vref_return_packets on the macro alone: missed as expected and listed.
+       vref_return_packets on the macro alone: missed as expected and listed. The case driven through
+       the sleep controller is E3.
    * - V3
      - A steady partial reference. Between the sense level and 1.2 V the falling trip is 2.85 V times
        vref / 1.2, so below 1.18 V it is under 2.80 V, and at 1.0 V a dip to 2.6 V is not stopped.
@@ -192,8 +199,8 @@ Findings
      - The model's trips follow a first-order filtered vref, and a decision on the return of vref with
        pd low takes the comparator's response. Both time constants come from a block run at the corner.
      - model bench runs the V2 case on the model: 573 to 750 ns against 727 to 998 ns on the
-       transistors. The model still reads 150 to 250 ns short, because it leaves out the comparator's
-       falling response.
+       transistors with the first comparator, because the model left out the comparator's falling
+       response. The model now takes both responses from a block run at the corner.
    * - V5
      - The sleep controller never raises pd while ready is low, because idle bits count only with ready
        high. In a long brown-out the macro stays enabled.
@@ -201,9 +208,94 @@ Findings
      - Intended, so that the macro returns on its own once vdd is back. The datasheet states it. The case
        of a lost reference is closed by V2.
      - encoder_bench brown-out step: the burst stops and resumes.
+   * - E1
+     - Late bias on a slow power-up. The one-shot kick ended at vdd 1.1 to 1.4 V, before the core could
+       run at -40 C, so on a 100 us ramp the core reached 95 % of its current only at vdd 2.77 V at fs
+       with -40 C, and on the 10 us ramp ok rose at ss_cold only after vdd had stopped.
+     - Medium
+     - A start-up that re-arms: the kick fires at once on pd release and again once a copy of the core
+       current has stayed under a 0.1 to 0.25 uA trickle for 0.53 to 0.96 us, timed by a res_high_po
+       into a gate-oxide capacitor.
+     - bias_ramp bench and row at every corner on 10 and 100 us ramps: bias within 10 % from vdd 1.49
+       to 2.12 V, and 2.03/1.78 V at fs and 2.07/2.00 V at sf with -40 C (crossed-corner
+       configuration). ramp_trip row: ok at 2.947 to 2.950 V.
+   * - E2
+     - Chatter at the rising trip of the comparator with divider hysteresis. The upper compensation
+       capacitor tied the tap to the top of the divider, so the hysteresis step reached the tap only
+       through the divider, and a 4 MHz ripple of 50 mV gave ok pulses of 31 to 193 ns.
+     - Medium
+     - The upper capacitor sits on the node that the hysteresis switch moves.
+     - bod_ripple bench and four rows (bod_ok and ok, each way): exactly one edge at every corner.
+       With the capacitor back on the top of the divider the same sweep gives five edges at tt.
+   * - E3
+     - vref returning under the sleep controller. With pd released two clocks after vref_ok, ready was
+       high 595 to 675 ns at vdd 2.7 V while the comparator's filtered reference lagged.
+     - Medium
+     - The sleep controller releases pd only after 128 clocks (1.6 us) of synchronised vref_ok.
+     - vref_return bench driven through the sleep controller, rows vref_return_controller_ready and
+       vref_return_controller_packets: no ready and no packet at every corner. encoder_bench requires
+       the wait, and its planted fault is still caught.
+   * - E4
+     - Drawing a block disarms a fault planted in its schematic, because signoff then simulates the
+       extracted layout.
+     - Medium
+     - Each such fault moves to its block's layout script when the block is drawn.
+     - Open: goose_bod and goose_level_shifter are not drawn yet, so both faults still patch the
+       schematics and are caught (model_trip_fall and charge rows). Listed with the undrawn blocks.
+   * - E5
+     - A start-up that re-arms at once would kick the bias mid-burst on a legal supply step, which drops
+       the bias current under half for 9 to 79 ns.
+     - Medium
+     - The re-arm waits 0.53 to 0.96 us and fires at once only on pd release.
+     - dip bench, legal step case and row dip_legal_step: vdd 3.6 to 3.0 V and back in 10 ns each way
+       mid-burst, ok high and no bit error at every corner. A private deck shows the kick staying off
+       at eleven corners.
+   * - E6
+     - Divider pieces of unequal length (l of 160, 137 and 37) do not track each other and cannot be
+       drawn as equal units.
+     - Low
+     - Every piece is whole units of l = 18, each its own instance, in drawn order: 43 under the tap,
+       59 above it and 2 in the hysteresis piece, with 25 in series with vref.
+     - bod bench over 30 samples a corner: falling trip 2.829 to 2.877 V, rising trip at mean + 3 sigma
+       at most 2.944 V, hysteresis 53.3 to 57.1 mV (row bod_hysteresis). The drawn divider is not built
+       yet.
+   * - E7
+     - Energy. The new comparator adds about 0.7 pJ a bit, and the extracted wiring on the driver's
+       switched gate nets about 3.6 pJ, so the 8 pJ stretch cannot close from sizing alone.
+     - Low (stretch)
+     - A compact driver layout, an energy breakdown by block, then sizing.
+     - Open: prbs bench e_vdd_pj 13.64 pJ at tt. The breakdown and the compact driver come with the
+       drawn blocks. Listed.
+   * - E8
+     - Collapse to other depths. A fall in 50 ns to 1.8 V left ready high 307 ns after vdd passed
+       2.95 V at tt and 763 ns at ss_cold, and a fall to 0.6 V 2.26 us at ss_cold, where no vdd-side
+       device can pull ready low.
+     - High
+     - The collapse detector in goose_ctrl trips on two PMOS diode drops at any fall rate (1.43 to
+       2.73 V over nine corners and both ends of vddl), and a flag on vddl pulls ok low through an NMOS
+       that needs nothing from vdd. A copy of the flag that clears about 100 ns late covers the return.
+     - collapse_levels bench (depths 2.2, 1.8, 1.4, 1.0 and 0.6 V, falls of 50 ns and 2 us) with rows
+       on ready's fall, ready held low and switch closures, at every corner. ready's fall is measured
+       from the sample's own falling trip, no later than vdd passing 2.80 V, because on a 2 us fall vdd
+       alone takes 180 to 250 ns from 2.95 V to the trip. At ff with -40 C a fall to 2.2 V in 50 ns
+       takes 255 ns (crossed corner), which is listed.
+   * - E9
+     - vddl falling slowly. Packets go on down to vddl 1.05 V, and ready falls only at 0.77 V, because
+       the replica sense is set only once vddl is gone.
+     - Medium
+     - The vddl sense acts on a fall too, no more than 100 mV under its release level.
+     - Open: it comes with the drawing of goose_ctrl, with a slow fall added to the vddl_loss bench and
+       a row on both levels. Listed as vddl_falling.
 
 Checked and held in that review: ready falls 2.1 ns after pd rises at ss_cold, so a bit offered on the
 clock after the sleep edge is cleared before it is taken. A 10 us vdd ramp with vref at 0 V and pd low
 from the start gives no ready at tt, ss_cold and ff_hot, with ok at 0.23 V at most. With IDLE_BITS of 2,
 rst returns high 2.5 clocks before pd rises. The shortest power-down that the controller makes lasts
 three clocks, longer than the two-clock case of the wake bench. In power-down vref sees only a gate.
+
+Checked and held in the review of the built macro: a collapse from 3.3 to 1.0 V in 200 ns with the
+comparator with diode loads at tt and ss_cold, the running bias within 3 % of its current at vdd 2.5 V
+and within 10 % at 1.8 V at ss_cold and at fs with -40 C (DC), a 100 us ramp with the pins held as the
+encoder holds them (ok at 2.927 to 2.937 V at tt, ss_cold, and fs and sf with -40 C), vddl returning
+over 10 us at tt, power-down with the hysteresis switch off and the reference sense set (reasoned), and
+0.3 uA for the start-up sense against nA of leakage at 125 C (reasoned).
