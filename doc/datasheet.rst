@@ -115,7 +115,10 @@ Power-up
    far below the trip. The sleep controller holds pd high while its vref_ok input is low, and the
    host raises vref_ok only once vref is within 1 % of 1.2 V. While vdd ramps, the detector holds
    ready low and no pulse is fired below the rising trip, with the pins toggling (10 us ramp bench,
-   and the 1 ms ramp record in Records).
+   and the 1 ms ramp record in Records). The bias start-up kicks at once when pd is released and again
+   whenever the bias current has stayed near zero for 0.53 to 0.96 us, so on a power-up with pd
+   already low the bias is within 10 % of its current by vdd 2.12 V at the latest on ramps of 10 and
+   100 us, and ok rises on the 10 us ramp at 2.947 to 2.950 V.
 
 VBIAS absent
    VBIAS is applied only after ready has first gone high, and until then it may rest at 0 V or
@@ -136,10 +139,11 @@ Reference lost or returning
    power-down sets it, so ready and emission stop within 28 to 50 ns of vref passing that level and no
    ready comes with vref at 0 V (vref_loss bench). Between that level and 1.2 V the macro cannot tell a
    low reference from a low vdd. When vref returns with pd already low, the comparator decides on the
-   reference behind its 0.22 to 0.31 us filter, and at vdd 2.7 V ready is then high for 0.73 to 1.0 us
-   and 8 to 10 packets are sent (vref_return bench, missed and listed). The sleep controller therefore
-   raises pd on every clock on which vref_ok reads low, mid-burst too, and releases it only once
-   vref_ok is back.
+   reference behind its 0.22 to 0.31 us filter, and at vdd 2.7 V ready is then high for about 0.8 us
+   and packets are sent (vref_return bench, missed and listed). The sleep controller therefore raises
+   pd on every clock on which vref_ok reads low, mid-burst too, and releases it only once vref_ok has
+   been high for 128 clocks (1.6 us), about five time constants of that filter at its slowest corner.
+   Driven through the sleep controller, the same return gives no ready and no packet at every corner.
 
 Power-down
    After every power-down, ready must have gone low before pd is released again, so that the
@@ -154,10 +158,15 @@ vddl loss
 
 Supply dip and collapse
    Below the falling trip ready is low and no pulse is fired. A dip of vdd to 2.6 V in mid-burst
-   stops the emission within two bits and the burst recovers after it. On a collapse of vdd from 3.3
-   to 1.0 V in 200 ns, ready falls 133 to 168 ns after vdd passes 2.95 V. Below about 2 V a detector
-   that needs no bias holds ok and ready low. After a collapse ready returns only once vdd has passed
-   the rising trip and the comparator has decided afresh.
+   stops the emission within two bits and the burst recovers after it. A legal step of vdd from 3.6
+   to 3.0 V and back, 10 ns each way, leaves ready high and every bit correct. The comparator answers
+   20 mV of overdrive in under 100 ns each way, and 50 mV of 4 MHz ripple on a slowly moving vdd gives
+   exactly one ready edge at each trip. On a collapse of vdd to any depth down to 0.6 V, in 50 ns or
+   over 2 us, ready falls within 200 ns of vdd passing its falling trip and stays low until vdd is back
+   above the rising trip. Below about 1.4 to 2.7 V a collapse detector that needs no bias takes over
+   from the starved comparator and pulls ok low from the vddl side, so it acts with vdd at 0 V too.
+   After a collapse ready returns only once vdd has passed the rising trip and the comparator has
+   decided afresh.
 
 VBIAS at supply loss
    VBIAS is removed before vdd falls below 2.5 V, where the held emitter sees VBIAS - vdd at its
@@ -217,12 +226,12 @@ two flip-flops.
    * - Reset (rst_n low)
      - High, with a wake pending
    * - vref_ok low
-     - Raised on the next clock, mid-burst too, and held
-   * - After reset, vref_ok high and the synchronised ready low
+     - Raised on the next clock, mid-burst too, and held until vref_ok has been high for 128 clocks
+   * - After reset, vref_ok high for 128 clocks and the synchronised ready low
      - Released without data (the pending wake)
    * - Enabled, ready high and valid low for IDLE_BITS bits (IDLE_BITS times 8 clocks)
      - Raised
-   * - Powered down, valid high, vref_ok high and the synchronised ready low
+   * - Powered down, valid high, vref_ok high for 128 clocks and the synchronised ready low
      - Released
    * - Enabled with ready low (after a wake, or in a brown-out)
      - Held low, and no idle bit is counted
