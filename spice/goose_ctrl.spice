@@ -28,7 +28,7 @@ XMR5 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12
 * to 1.98 V. the trip should lie above the vdd at which the comparator starves, which also scales
 * with the pmos threshold, but the release must stay under the lowest rising trip of the comparator
 * (2.85 V). a comparator that rises first would find the latch below still set and hold ok low.
-* longer diodes lift the hot corners and reach 2.98 V at ss_cold with vddl 1.98 V. the 32 long
+* longer diodes lift the hot corners but release at 2.89 V at ss_cold with vddl 1.98 V. the 32 long
 * loads gated by vddl draw 15 to 50 nA.
 XMD1 stack pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2 diode diode stack stack sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
