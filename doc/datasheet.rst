@@ -376,71 +376,85 @@ real-number model, whose parameters are taken from each corner's block runs.
      - parasitics
      - extracted
    * - Falling brown-out trip, 30 mismatch samples a corner
-     - 2.831 V
-     - 2.852 V (tt mean)
+     - 2.816 V
+     - 2.851 V (tt mean)
      - 2.876 V
      - 2.80 to 2.95 V
      - bod
      - schematic
    * - Rising brown-out trip, the same samples
-     - 2.900 V
-     - 2.915 V (tt mean)
-     - 2.945 V
-     - 2.97 V at mean + 3 sigma (2.943 V at tt)
+     - 2.872 V
+     - 2.907 V (tt mean)
+     - 2.931 V
+     - 2.97 V at mean + 3 sigma (2.946 V at tt)
      - bod
      - schematic
    * - Hysteresis, the same samples
-     - 49 mV
-     - 62 mV (tt mean)
-     - 84 mV
-     - 40 to 90 mV (stretch)
+     - 52.9 mV
+     - 56.1 mV (tt mean)
+     - 57.6 mV
+     - 50 to 60 mV (the plan's budget)
      - bod
      - schematic
    * - Comparator response at 20 mV overdrive, falling
-     - 173 ns
-     - 222 ns
-     - 264 ns
-     - 100 ns (missed)
+     - 74.6 ns
+     - 82.3 ns
+     - 91.5 ns
+     - 100 ns (the plan's budget)
      - bod_response
      - schematic
    * - Comparator response at 20 mV overdrive, rising
-     - 343 ns
-     - 408 ns
-     - 466 ns
-     - 100 ns (missed)
+     - 64.7 ns
+     - 71.8 ns
+     - 81.2 ns
+     - 100 ns (the plan's budget)
      - bod_response
      - schematic
+   * - bod_ok and ok edges on a slow sweep through each trip with 50 mV of 4 MHz ripple
+     - 1 each way
+     - 1 each way
+     - 1 each way
+     - exactly 1 (own rows)
+     - bod_ripple
+     - schematic
    * - Bias start-up to 90 % after pd falls
-     - 0.112 us
-     - 0.126 us
-     - 0.126 us
+     - 0.118 us
+     - 0.118 us
+     - 0.133 us
      - 5 us
      - startup
      - schematic
+   * - vdd from which the bias current stays within 10 %, ramps from 0 V over 10 and 100 us
+     - 1.49 V
+     - 1.85 V
+     - 2.12 V
+     - 2.5 V (own row)
+     - bias_ramp
+     - schematic
    * - pd release to ready, long power-down
-     - 0.25 us
-     - 0.44 us
-     - 1.13 us
+     - 0.089 us
+     - 0.30 us
+     - 0.79 us
      - 5 us
      - wake
      - extracted
    * - pd release to ready, wake by data through the sleep controller
-     - 0.31 us
-     - 0.56 us
-     - 1.32 us
+     - 0.071 us
+     - 0.43 us
+     - 1.00 us
      - 5 us
      - wake
      - extracted
    * - pd release to ready, two-clock power-down
-     - 0.43 us
-     - 0.68 us
-     - 1.46 us
+     - 0.074 us
+     - 0.56 us
+     - 1.14 us
      - 5 us
      - wake
      - extracted
    * - Enabled idle vdd current
      -
-     - 5.75 uA
+     - 8.00 uA
      -
      - 15 uA at tt
      - idle
@@ -448,14 +462,14 @@ real-number model, whose parameters are taken from each corner's block runs.
    * - Power-down current, vdd and vddl, VBIAS at 0 V
      - 0.082 uA
      - 0.097 uA
-     - 0.144 uA
+     - 0.146 uA
      - 0.5 uA
      - pd
      - extracted
    * - Power-down current, VBIAS at 8.0 V or floating
      - 0.0003 uA
-     - 0.0004 uA
-     - 0.047 uA
+     - 0.0005 uA
+     - 0.049 uA
      - 0.5 uA
      - pd
      - extracted
@@ -474,9 +488,9 @@ real-number model, whose parameters are taken from each corner's block runs.
      - prbs
      - extracted
    * - vdd energy per bit at 10 Mb/s
-     - 9.69 pJ
-     - 12.88 pJ
-     - 17.49 pJ
+     - 10.38 pJ
+     - 13.64 pJ
+     - 18.62 pJ
      - 8 pJ at tt (stretch, missed)
      - prbs
      - extracted
@@ -487,12 +501,33 @@ real-number model, whose parameters are taken from each corner's block runs.
      - 0
      - dip
      - extracted
+   * - Errors and ready drops around a step of vdd from 3.6 to 3.0 V and back, 10 ns each way
+     - 0
+     - 0
+     - 0
+     - 0 (own row)
+     - dip
+     - extracted
    * - ready fall after vdd passes 2.95 V, collapse to 1.0 V in 200 ns
-     - 133 ns
-     - 133 ns
-     - 168 ns
+     - 78.7 ns
+     - 93.5 ns
+     - 93.5 ns
      - two bits (200 ns)
      - collapse
+     - extracted
+   * - ready high after the trip, collapses to 2.2 to 0.6 V in 50 ns and over 2 us
+     - 28 ns
+     -
+     - 142 ns
+     - two bits (200 ns, own row)
+     - collapse_levels
+     - extracted
+   * - ready intervals and switch closures from two bits after the trip until vdd is back, the same cases
+     - 0
+     - 0
+     - 0
+     - 0 (own rows)
+     - collapse_levels
      - extracted
    * - vddl at which ready returns after a loss of vddl
      - 1.15 V
@@ -509,10 +544,10 @@ real-number model, whose parameters are taken from each corner's block runs.
      - ramp
      - extracted
    * - vdd at which ok rises on that ramp
-     - 3.00 V
-     - 3.02 V
-     - 3.02 V
-     - 2.97 V (missed)
+     - 2.950 V
+     - 2.950 V
+     - 2.952 V
+     - 2.97 V
      - ramp
      - extracted
    * - Early events on a 1 ms vdd ramp, VBIAS at 0 V
@@ -530,9 +565,9 @@ real-number model, whose parameters are taken from each corner's block runs.
      - ramp_1ms, ``make ramp-1ms``
      - extracted
    * - ready and emission stopped after vref passes the reference sense level
-     - 27.9 ns
-     - 37.9 ns
-     - 50.1 ns
+     - 26.8 ns
+     - 35.0 ns
+     - 46.8 ns
      - two bits (200 ns, own row)
      - vref_loss
      - extracted
@@ -551,10 +586,17 @@ real-number model, whose parameters are taken from each corner's block runs.
      - model
      - schematic
    * - ready high at vdd 2.7 V while vref returns, pd released
-     - 727 ns
-     - 848 ns
-     - 998 ns
+     - 685 ns
+     - 787 ns
+     - 918 ns
      - 0 (own row, missed)
+     - vref_return
+     - extracted
+   * - ready high and packets in the same case with the sleep controller driving pd
+     - 0
+     - 0
+     - 0
+     - 0 (own rows)
      - vref_return
      - extracted
    * - Model charge per bit
@@ -565,17 +607,24 @@ real-number model, whose parameters are taken from each corner's block runs.
      - model
      - model
    * - Model charge per bit against the extracted transistors, worst of five pulses
-     - 0.350 %
-     - 0.391 %
-     - 0.391 %
+     - 0.340 %
+     - 0.395 %
+     - 0.395 %
      - 5 %
      - model
      - model
    * - Falling trip that the model takes from the brown-out run
-     - 2.848 V
-     - 2.851 V
      - 2.854 V
+     - 2.855 V
+     - 2.858 V
      - 2.80 to 2.95 V (own row)
+     - model
+     - schematic
+   * - Comparator response that the model takes from a block run, falling and rising
+     - 73.2 and 64.0 ns
+     - 80.7 and 71.5 ns
+     - 90.0 and 80.7 ns
+     -
      - model
      - schematic
    * - Encoder bench failures around the model, 120 bits with brown-out and vref_ok steps
@@ -601,17 +650,18 @@ real-number model, whose parameters are taken from each corner's block runs.
      - logic, routed
    * - Setup and hold slack, slow and fast library corners with a 5 % derate
      -
-     - 1.22 and 0.101 ns
+     - 1.19 and 0.102 ns
      -
      - at least 0
      - encoder_flow
      - logic, routed
 
-The rising trip seen on the 10 us ramp lies above the trip of the slow bod bench, because the
-comparator latch lags by 100 to 300 ns on a 0.33 V/us ramp, and at ss_cold ok rises only once vdd has
-stopped at 3.0 V. On the 1 ms ramp ok rises at 2.918 to 2.921 V, inside the spread of the bod bench's
-rising trip. That ramp toggles the pins in bursts of 2 us every 20 us and without a break from
-760 us, and is kept in the 1 ms supply ramp record. The power-down current is largest with VBIAS at 0 V, where the anode keeper
+The rising trip seen on the 10 us ramp lies about 40 mV above the mean rising trip of the slow bod
+bench, because the comparator answers about 70 ns after vdd passes its trip, and vdd rises 0.33 V/us.
+The 1 ms ramp toggles the pins in bursts of 2 us every 20 us and without a break from 760 us, and is
+kept in the 1 ms supply ramp record. The collapse_levels figures are measured from the vdd at which
+each run's own falling trip lies, and no later than where vdd passes 2.80 V, because on a 2 us fall
+vdd alone takes 180 to 250 ns from 2.95 V to the trip. The power-down current is largest with VBIAS at 0 V, where the anode keeper
 forward-biases the emitter with about 0.1 uA. The vdd energy per bit includes the idle current of the
 bias and detector over the burst.
 
