@@ -16,8 +16,10 @@ anode has returned to VBIAS - VBR, where the avalanche stops by itself. Each bit
 whatever the series resistance of the emitter. CQ is the 2 pF MIM capacitor with the switch-side
 parasitic, and Cp is every capacitance on the anode, the emitter junction included. Three level
 shifters take in, rst and pd from 1.8 V logic. A beta-multiplier bias feeds a brown-out detector
-that compares a divided vdd with vref, and the macro enables the driver only while vdd is above the
-trip, vddl and vref are present and pd is low. ready reports that state to the logic. A SystemVerilog
+that compares a divided vdd with vref, with a hysteresis set by the divider's own ratio, and the
+macro enables the driver only while vdd is above the trip, vddl and vref are present and pd is low.
+A collapse detector that needs no bias holds the driver off when vdd falls too far for the comparator
+to work. ready reports that state to the logic. A SystemVerilog
 encoder and sleep controller drive in, rst and pd, and a real-number model of the macro serves chip
 simulations.
 
@@ -661,9 +663,9 @@ bench, because the comparator answers about 70 ns after vdd passes its trip, and
 The 1 ms ramp toggles the pins in bursts of 2 us every 20 us and without a break from 760 us, and is
 kept in the 1 ms supply ramp record. The collapse_levels figures are measured from the vdd at which
 each run's own falling trip lies, and no later than where vdd passes 2.80 V, because on a 2 us fall
-vdd alone takes 180 to 250 ns from 2.95 V to the trip. The power-down current is largest with VBIAS at 0 V, where the anode keeper
-forward-biases the emitter with about 0.1 uA. The vdd energy per bit includes the idle current of the
-bias and detector over the burst.
+vdd alone takes 180 to 250 ns from 2.95 V to the trip. The power-down current is largest with VBIAS
+at 0 V, where the anode keeper forward-biases the emitter with about 0.1 uA. The vdd energy per bit
+includes the idle current of the bias and detector over the burst.
 
 .. figure:: charge_vdd.png
 
@@ -678,8 +680,9 @@ bias and detector over the burst.
 .. figure:: wake_tt.png
 
    pd, ready, in and the emitter current over the wake bench at tt (extracted driver). pd is
-   released at 1 us, raised by the sleep controller after two idle bits and released again by new
-   data once ready has fallen, and held high for two clocks at 5.2 us.
+   released at 1.8 us, once vref_ok has been high for 1.6 us, raised by the sleep controller after
+   two idle bits and released again by new data once ready has fallen, and held high for two clocks
+   at 6.0 us.
 
 .. figure:: prbs_tt.png
 
