@@ -3,6 +3,7 @@
 import numpy as np
 
 from waveform import MeasureError, crossings, environment, main, pulses, read, run_dir
+from collapse import first_after
 from packets import BIT
 from ramp import TRIP_FLOOR
 
@@ -11,13 +12,6 @@ TRIP_CEILING = 2.95
 # the smallest hysteresis of the plan, and the lowest rising trip that it allows
 HYSTERESIS_FLOOR = 0.05
 RISE_FLOOR = TRIP_FLOOR + HYSTERESIS_FLOOR
-
-
-def first_after(edges, instant, what):
-    later = [float(edge) for edge in edges if edge > instant]
-    if not later:
-        raise MeasureError(what)
-    return later[0]
 
 
 def measure(path, vddl):

@@ -312,19 +312,24 @@ xctrl bod_ok pd ok ready vddl vdd 0 goose_ctrl
 """
 
 
-def bod_run(runner, name, points):
+def bod_wave(runner, name, title, points, step, limit):
+    """vdd and bod_ok of the bias, detector and control blocks on a piecewise-linear vdd."""
     corners = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
-    runner.run(name, f"goose model brown-out {name}", f"""
+    runner.run(name, title, f"""
 .param vref={VREF}
 vvdd vdd 0 pwl({corners})
 {BOD_BLOCKS}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n {points[-1][0]:.6g} 0 100n
+tran {step} {points[-1][0]:.6g} 0 {limit}
 wrdata {name}.dat v(vdd) v(bod_ok)
 .endc""")
-    wave = read(runner.folder / f"{name}.dat", ["vdd", "bod_ok"])
+    return read(runner.folder / f"{name}.dat", ["vdd", "bod_ok"])
+
+
+def bod_run(runner, name, points):
+    wave = bod_wave(runner, name, f"goose model brown-out {name}", points, "20n", "100n")
     return trips(wave["time"], wave["vdd"], wave["bod_ok"])
 
 
@@ -363,18 +368,7 @@ def brown_out_response(runner, vdd, fall, rise):
     points.append((points[-1][0] + STEP_HOLD, rise - OVERDRIVE))
     points.append((points[-1][0] + STEP_EDGE, rise + OVERDRIVE))
     points.append((points[-1][0] + STEP_HOLD, rise + OVERDRIVE))
-    corners = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
-    runner.run("bod_response", "goose model brown-out response", f"""
-.param vref={VREF}
-vvdd vdd 0 pwl({corners})
-{BOD_BLOCKS}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1n {points[-1][0]:.6g} 0 5n
-wrdata bod_response.dat v(vdd) v(bod_ok)
-.endc""")
-    wave = read(runner.folder / "bod_response.dat", ["vdd", "bod_ok"])
+    wave = bod_wave(runner, "bod_response", "goose model brown-out response", points, "1n", "5n")
     falling, rising = responses(wave["time"], wave["vdd"], wave["bod_ok"], fall, rise)
     return {"response_fall": falling, "response_rise": rising}
 
