@@ -75,7 +75,7 @@ prbs-plot: all venv
 	signoff sim signoff/goose.toml prbs --corner tt --out build/prbs_tt
 	$(PYTHON) measure/plot_prbs.py build/prbs_tt/spec/prbs/tt/prbs.dat doc/prbs_tt.png
 
-# crossed corners, outside CI: about 45 minutes on two cores
+# crossed corners, outside CI: about 25 minutes on two cores
 crossed-corners: all venv
 	signoff run corners/crossed.toml -j 2 --out build/crossed
 

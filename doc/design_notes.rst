@@ -420,10 +420,13 @@ Planted fault crashing the model bench
 Crossed corners
 ---------------
 
-``signoff run corners/crossed.toml`` (``make crossed-corners``, 44 minutes on two cores) runs the short
-benches once at crossings outside CI: the level shifters at vddl 1.62 V, the charge at vdd 3.0 and
-3.6 V, the quench also at VBIAS 7.5 and 8.5 V, idle and power-down at vdd 3.6 V and vddl 1.98 V, the
-trips over five samples. goose_driver is simulated from its schematic in that run.
+``signoff run corners/crossed.toml`` (``make crossed-corners``, about 25 minutes on two cores) runs the
+short benches once at crossings outside CI: the level shifters at vddl 1.62 V, the charge at vdd 3.0
+and 3.6 V, the quench also at VBIAS 7.5 and 8.5 V, idle and power-down at vdd 3.6 V and vddl 1.98 V,
+the trips over five samples, the 10 us ramp and, at fs and sf with -40 C, the bias ramps.
+goose_driver is simulated from its schematic in that run, and every other block too. The table comes
+from its run on the tree with the comparator with diode loads, the start-up that re-arms and the
+collapse detector on two diode drops, which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -434,58 +437,66 @@ trips over five samples. goose_driver is simulated from its schematic in that ru
      - Trips, fall and rise
      - Response, fall and rise
      - Power-down
+     - Ramp trip
    * - ss, 125 C
      - 4.098 to 4.215 pC
-     - 22.37 ns
-     - 2.843 and 2.924 V
-     - 238 and 383 ns
-     - 0.091 uA
+     - 22.39 ns
+     - 2.855 and 2.910 V
+     - 83 and 77 ns
+     - 0.092 uA
+     - 2.955 V
    * - ff, -40 C
-     - 3.153 to 3.274 pC
+     - 3.154 to 3.274 pC
      - 16.43 ns
-     - 2.859 and 2.907 V
-     - 212 and 432 ns
+     - 2.855 and 2.912 V
+     - 83 and 69 ns
      - 0.170 uA
+     - 2.943 V
    * - sf, -40 C
      - 3.598 to 3.718 pC
-     - 18.72 ns
-     - 2.859 and 2.906 V
-     - 251 and 458 ns
+     - 18.76 ns
+     - 2.856 and 2.915 V
+     - 100 and 79 ns
      - 0.142 uA
+     - 2.951 V
    * - sf, 125 C
      - 3.616 to 3.732 pC
-     - 19.82 ns
-     - 2.855 and 2.915 V
-     - 214 and 361 ns
-     - 0.157 uA
+     - 19.85 ns
+     - 2.859 and 2.915 V
+     - 87 and 69 ns
+     - 0.162 uA
+     - 2.949 V
    * - fs, -40 C
      - 3.605 to 3.727 pC
      - 18.60 ns
-     - 2.849 and 2.916 V
-     - 233 and 463 ns
+     - 2.852 and 2.907 V
+     - 77 and 73 ns
      - 0.161 uA
+     - 2.946 V
    * - fs, 125 C
      - 3.624 to 3.741 pC
-     - 19.74 ns
-     - 2.844 and 2.923 V
-     - 204 and 374 ns
-     - 0.106 uA
+     - 19.75 ns
+     - 2.854 and 2.907 V
+     - 78 and 76 ns
+     - 0.107 uA
+     - 2.953 V
    * - ss, -40 C, res and cap low
-     - 3.149 to 3.268 pC
-     - 17.07 ns
-     - 2.847 and 2.919 V
-     - 208 and 361 ns
+     - 3.150 to 3.268 pC
+     - 17.10 ns
+     - 2.856 and 2.910 V
+     - 73 and 64 ns
      - 0.134 uA
+     - 2.942 V
    * - ff, 125 C, res and cap high
      - 4.102 to 4.221 pC
-     - 21.50 ns
+     - 21.51 ns
      - 2.855 and 2.912 V
-     - 219 and 437 ns
-     - 0.139 uA
+     - 92 and 80 ns
+     - 0.141 uA
+     - 2.954 V
 
-The falling trip over the samples lies between 2.826 and 2.865 V, start-up between 0.097 and 0.141 us
-and the idle current between 4.8 and 6.8 uA. The 10 us ramp gives no early event at any crossing, but
-ok rises only once vdd has stopped at 3.0 V at seven of them, and at fs with -40 C the ramp never
-decides within 12 us (late bias start). Only that case failed, and it is on the list of open items.
-The crossings of ss with 125 C and ff with -40 C are kept on the extracted driver by the rows
-charge_temperature_ends and quench_temperature_ends.
+The falling trip over the samples lies between 2.840 and 2.878 V, start-up between 0.100 and 0.161 us,
+the idle current between 6.6 and 10.4 uA, and the bias is within 10 % of its current from vdd 1.78 to
+2.07 V on the 10 and 100 us ramps at fs and sf with -40 C. The falling response at sf with -40 C is
+99.9 ns, at the edge of the plan's 100 ns. The crossings of ss with 125 C and ff with -40 C are kept
+on the extracted driver by the rows charge_temperature_ends and quench_temperature_ends.
