@@ -120,7 +120,7 @@ Power-up
    and the 1 ms ramp record in Records). The bias start-up kicks at once when pd is released and again
    whenever the bias current has stayed near zero for 0.53 to 0.96 us, so on a power-up with pd
    already low the bias is within 10 % of its current by vdd 2.12 V at the latest on ramps of 10 and
-   100 us, and ok rises on the 10 us ramp at 2.947 to 2.950 V.
+   100 us, and ok rises on the 10 us ramp at 2.950 to 2.952 V.
 
 VBIAS absent
    VBIAS is applied only after ready has first gone high, and until then it may rest at 0 V or
@@ -714,8 +714,9 @@ Open items
 ----------
 
 The rows that are missed or not built stand on the project's list of open items with their best
-figures. For the integrator the relevant ones are the rising trip seen on the 10 us ramp (3.00 to
-3.02 V against 2.97 V), the comparator response (173 to 466 ns against the plan's 100 ns), the vdd
-energy per bit (12.9 pJ at tt against 8 pJ), a collapse to 1.45 to 1.65 V at ss_cold that lowers
-ready only after 221 to 278 ns, the late start of the bias on slow power-ups at cold corners, and
-ready at vdd 2.7 V while vref returns with pd released (Reference lost or returning).
+figures. For the integrator the relevant ones are ready at vdd 2.7 V while vref returns with pd
+already released (Reference lost or returning), which the sleep controller avoids, the vdd energy per
+bit (13.6 pJ at tt against 8 pJ), and a collapse in 50 ns to 2.2 V at ff with -40 C, a crossed corner,
+that lowers ready 255 ns after the trip. The comparator's current at ff_hot and the control block's
+enabled current are over the plan's budgets, which the enabled idle current of 8.0 uA at tt still
+meets. The blocks other than the driver are not drawn yet.

@@ -183,8 +183,8 @@ Rising trip late on the 10 us ramp
    ramp, and at cold corners the bias started late. The comparator with diode loads brought it to
    2.946 V at tt and 2.948 V at ff_hot, but at ss_cold ok still rose only at 3.000 V, because the
    start-up let go at a vdd of about 1.5 V, before the core could run at -40 C. With the start-up that
-   re-arms, ok rises at 2.947 to 2.950 V at the three corners, and at 2.943 and 2.948 V at fs and sf
-   with -40 C (crossed-corner configuration, schematic driver).
+   re-arms, ok rises at 2.950 to 2.952 V at the three corners (CI run), and at 2.946 and 2.951 V at
+   fs and sf with -40 C (crossed-corner configuration, schematic driver).
 
 Collapse not seen by a starved comparator
    On a fall of vdd from 3.3 to 1.0 V in 200 ns ok and ready stayed high for the whole 2 us, because

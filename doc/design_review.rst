@@ -138,7 +138,7 @@ Findings
      - Medium
      - The ramp measurement fails when ok never rises with vdd at or above 2.80 V, and its test has an
        undecided wave.
-     - ramp_trip row: ok rises at 2.947 to 2.950 V since the comparator with diode loads and the
+     - ramp_trip row: ok rises at 2.950 to 2.952 V since the comparator with diode loads and the
        start-up that re-arms (E1). It read 3.02 V at tt, and 3.0 V at ss_cold once vdd had stopped,
        with the first comparator.
    * - D4
@@ -161,7 +161,7 @@ Findings
      - High
      - A detector in goose_ctrl that needs no bias, tripping at 1.38 to 2.24 V and never at a legal vdd,
        and a latch that holds ok low until bod_ok has fallen.
-     - collapse bench and row: ready falls 76 to 91 ns after vdd passes 2.95 V and no error at any
+     - collapse bench and row: ready falls 79 to 94 ns after vdd passes 2.95 V and no error at any
        corner. Other depths are E8.
    * - V1
      - Reference absent. With vref at 0 V the divider tap always beats the reference input of the pair,
@@ -218,7 +218,7 @@ Findings
        into a gate-oxide capacitor.
      - bias_ramp bench and row at every corner on 10 and 100 us ramps: bias within 10 % from vdd 1.49
        to 2.12 V, and 2.03/1.78 V at fs and 2.07/2.00 V at sf with -40 C (crossed-corner
-       configuration). ramp_trip row: ok at 2.947 to 2.950 V.
+       configuration). ramp_trip row: ok at 2.950 to 2.952 V.
    * - E2
      - Chatter at the rising trip of the comparator with divider hysteresis. The upper compensation
        capacitor tied the tap to the top of the divider, so the hysteresis step reached the tap only
