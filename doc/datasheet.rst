@@ -661,7 +661,10 @@ real-number model, whose parameters are taken from each corner's block runs.
 The rising trip seen on the 10 us ramp lies about 40 mV above the mean rising trip of the slow bod
 bench, because the comparator answers about 70 ns after vdd passes its trip, and vdd rises 0.33 V/us.
 The 1 ms ramp toggles the pins in bursts of 2 us every 20 us and without a break from 760 us, and is
-kept in the 1 ms supply ramp record. The collapse_levels figures are measured from the vdd at which
+kept in the 1 ms supply ramp record. Its figures in the table are from the circuits before the
+comparator with diode loads, the start-up that re-arms and the collapse detector on two diode drops.
+The record's run on this tree was stopped by its two-hour time-out at every corner, and the record
+says so. The collapse_levels figures are measured from the vdd at which
 each run's own falling trip lies, and no later than where vdd passes 2.80 V, because on a 2 us fall
 vdd alone takes 180 to 250 ns from 2.95 V to the trip. The power-down current is largest with VBIAS
 at 0 V, where the anode keeper forward-biases the emitter with about 0.1 uA. The vdd energy per bit

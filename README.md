@@ -71,7 +71,7 @@ The figures below come from `signoff run signoff/goose.toml` as `.ci/run` calls 
 
 The missed rows stand in signoff/pending with their best figures, so the run ends SIGNOFF OPEN, not PASS. The list also holds figures of the plan that no row gates (the comparator's current at ff_hot, the control block's enabled current, a collapse at one crossed corner) and the blocks not drawn yet. Four planted faults are caught: the level shifter's loads sized like its pull-downs (charge row at ss_cold), the brown-out divider tap moved up by nine units (the falling trip that the model reads), the sleep controller releasing pd without waiting for ready to fall (encoder_bench), and the clearing NMOS gate drawn on hold (LVS, in the driver's configuration). `.ci/run` prints its wall time and the CPU time of everything it ran: 28 minutes and 168 CPU-minutes on 8 cores for this tree.
 
-Two records are too long for CI and are kept in doc/. `make ramp-1ms` ramps vdd over 1 ms through the whole macro at the three corners (doc/ramp_1ms.rst). `make model-prbs127` sends a whole PRBS7 period through the model at the three corners with no bit error (doc/model_prbs127.txt).
+Two records are too long for CI and are kept in doc/. `make ramp-1ms` ramps vdd over 1 ms through the whole macro at the three corners (doc/ramp_1ms.rst). Its run on this tree was stopped by its two-hour time-out at every corner, and the record says so; the last figures it gave (ok at 2.918 to 2.921 V, no early event) are from the circuits before the comparator with diode loads, the start-up that re-arms and the collapse detector on two diode drops. The configuration now allows four hours. `make model-prbs127` sends a whole PRBS7 period through the model at the three corners with no bit error (doc/model_prbs127.txt).
 
 ## Use
 
