@@ -415,7 +415,10 @@ Planted fault crashing the model bench
    A 1 ns step limit gave 185 thousand time points for a 120 us trial ramp (8.6 minutes at tt), so a
    whole 1 ms corner would have run past an hour. The record runs at a 2 ns limit, which still puts at
    least 18 points in every 37.5 ns in window, with the pins toggling in 2 us bursts every 20 us and
-   without a break from 760 us. It takes 58 minutes on three cores.
+   without a break from 760 us. It took 58 minutes on three cores with the first comparator and bias.
+   On the comparator with diode loads, the re-arming start-up and the two-diode collapse detector it
+   was stopped by its 120-minute time-out at every corner after about 97 CPU-minutes each, with a CI
+   run sharing the machine. The record says so, and the configuration now allows 240 minutes.
 
 Crossed corners
 ---------------
