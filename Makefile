@@ -35,9 +35,11 @@ $(LOGIC_COSIM_DIR)/$(LOGIC_COSIM_TOP).so: $(LOGIC_COSIM_SOURCES)
 flow:
 	TMPDIR=/tmp python3 flow/run.py
 
-# the driver core, drawn by a klayout.db script in about a second, so it is always redrawn
+# every drawn block, each by its own klayout.db script in a second or two, so they are always redrawn
+LAYOUT_SCRIPTS := $(wildcard layout/goose_*.py)
+
 layout:
-	klayout -zz -r layout/goose_driver.py
+	@for script in $(LAYOUT_SCRIPTS); do echo "klayout -zz -r $$script"; klayout -zz -r $$script || exit 1; done
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py
