@@ -4,8 +4,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from primitives import (
-    GATE_END, PAD, SD, STRIP_GAP, TAP_GAP, TRACK, TRUNK, Strip, channel, draw_tracks, implant, label, rect,
-    row, square, start, tap_line, via1, via2, write,
+    GATE_END, PAD, SD, STRIP_GAP, TAP_GAP, TRACK, Strip, channel, implant, join_channels, label, rect, row,
+    square, start, tap_line, via1, via2, write,
 )
 
 OUT = "build/layout/goose_driver.gds"
@@ -207,28 +207,7 @@ c1n = channel(pins_n, c1n_first, 1)
 c1p = channel(pins_p, c1p_first, -1)
 
 # met3 trunks join a net's tracks in the three channels
-trunks, taken = [], [vss_x, vdd_x]
-every = [(c0, power_pins), (c1n, pins_n), (c1p, pins_p)]
-shared = sorted({net for tracks, _ in every for net in tracks if net not in ("vss", "vdd")
-                 and sum(net in tracks for tracks, _ in every) > 1})
-wanted = {}
-for net in shared:
-    xs = [x for _, pins in every for x, pin_net, _ in pins if pin_net == net]
-    wanted[net] = sum(xs) // len(xs)
-for net in sorted(shared, key=wanted.get):
-    x = wanted[net] - wanted[net] % 10
-    step = 0
-    while any(abs(x + step - t) < TRUNK for t in taken):
-        step = -step if step > 0 else TRUNK - step
-    x += step
-    taken.append(x)
-    trunks.append((x, net))
-    ys = [tracks[net] for tracks, _ in every if net in tracks]
-    for y in ys:
-        via2(x, y)
-    rect("met3", x - 170, min(ys) - 165, x + 170, max(ys) + 165)
-for tracks, pins in every:
-    draw_tracks(tracks, pins, trunks + [(vss_x, "vss"), (vdd_x, "vdd")])
+join_channels([(c0, power_pins), (c1n, pins_n), (c1p, pins_p)], [(vss_x, "vss"), (vdd_x, "vdd")])
 
 for port in ("fire", "hold", "ok"):
     xs = [x for x, net, _ in pins_n if net == port]
