@@ -1,4 +1,4 @@
-goose brown-out decisions with 4 MHz ripple on a slow vdd sweep
+goose brown-out decisions with ripple on a slow vdd sweep
 
 .include ../spice/goose_bias.spice
 .include ../spice/goose_bod.spice
@@ -6,10 +6,12 @@ goose brown-out decisions with 4 MHz ripple on a slow vdd sweep
 
 .option method=gear
 
-* supply: 1 mV/us from 2.93 down to 2.80 V, then from 2.85 up to 2.97 V, with 50 mV peak to
-* peak at 4 MHz on top, so the ripple crosses each trip for about 50 us
+.param ripple=50m frequency=4meg
+
+* supply: 1 mV/us from 2.93 down to 2.80 V, then from 2.85 up to 2.97 V, with the ripple on top
+* (50 mV peak to peak at 4 MHz unless a case sets it), so it crosses each trip for about 50 us
 Vvdd vdd_sweep 0 pwl(0 {vdd} 5u {vdd} 12u 2.93 142u 2.80 143u 2.85 263u 2.97)
-Vripple vdd vdd_sweep sin(0 25m 4meg)
+Vripple vdd vdd_sweep sin(0 {ripple/2} {frequency})
 Vvddl vddl 0 {vddl}
 
 * inputs
@@ -25,9 +27,13 @@ Xctrl bod_ok pd ok ready vddl vdd 0 goose_ctrl
 
 Ehalf half 0 vdd 0 0.5
 
+* at least 20 steps a ripple period
+.param ceiling={min(10n, 0.05/frequency)}
+.csparam ceiling={ceiling}
+
 .control
 save v(bod_ok) v(ok) v(half)
-tran 2n 263u 0 10n
+tran 2n 263u 0 $&ceiling
 
 * edges of bod_ok and ok on each sweep, exactly one each if the decision does not chatter
 let last = length(time) - 1

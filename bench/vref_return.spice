@@ -25,10 +25,11 @@ rvref_ok vref_ok_src vref_ok 1k
 
 * macro alone (controller = 0)
 * pd falls at 0.1 us with vref still at 0 V, and bit 0 frames follow back to back: rst rises half a
-* clock before in, both fall at the end of the half
+* clock before in, both fall at the end of the half. rst meets the logic's rst, which the idle
+* encoder holds high, in an and gate, so the bench's rst stays high while the controller drives.
 vpd pd_src 0 pwl(0 {vddl} 0.1u {vddl} 0.1001u {controller*vddl})
 vin in_src 0 pulse(0 {(1 - controller)*vddl} 12.5n 100p 100p 37.4n 100n)
-vrst rst_src 0 pulse(0 {(1 - controller)*vddl} 6.25n 100p 100p 43.65n 100n)
+vrst rst_src 0 pulse({controller*vddl} {vddl} 6.25n 100p 100p 43.65n 100n)
 
 * sleep controller and encoder (controller = 1)
 * valid is high throughout, so pd is released as soon as the controller allows
@@ -43,7 +44,7 @@ xlogic clk rst_n ready valid vref_ok in_logic rst_logic take pd_logic data logic
 * pins, the bench's and the logic's together
 xgate_pd pd_src pd_logic 0 0 logic logic pd sky130_fd_sc_hd__and2_2
 xgate_in in_src in_logic 0 0 logic logic in sky130_fd_sc_hd__or2_2
-xgate_rst rst_src rst_logic 0 0 logic logic rst sky130_fd_sc_hd__or2_2
+xgate_rst rst_src rst_logic 0 0 logic logic rst sky130_fd_sc_hd__and2_2
 cready ready 0 20f
 
 xdut in rst pd ready vref anode vdd vddl 0 goose_tx

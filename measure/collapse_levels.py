@@ -20,7 +20,7 @@ def measure(path, vddl):
     then falls through that level, but no later than where it passes TRIP_FLOOR, so a slow fall is
     judged from the sample's own trip as the specification asks, and the lag of the tap behind vdd
     is not counted. ready_fall_ns is how long ready stays above half of vddl after the trip (zero if
-    it falls ahead of it). From two bits after the trip until vdd is back above RISE_FLOOR, every
+    it falls ahead of it), and ready_fall_vdd_v is vdd where ready falls through half of vddl. From two bits after the trip until vdd is back above RISE_FLOOR, every
     interval of ready above half of vddl is a violation. vdd is back once it passes the sample's own
     falling trip plus the smallest hysteresis, and never below RISE_FLOOR. From the trip until then, every rise of the
     switch nmos gate through half of vdd while the gate itself is rising is a closure; a gate left
@@ -57,7 +57,7 @@ def measure(path, vddl):
                 if trip <= time[index + 1] <= back and gate[index + 1] > gate[index]]
 
     return [("trip_v", float(np.interp(trip, time, vdd))), ("ready_fall_ns", max(0.0, fall - trip) * 1e9),
-            ("ready_violations", len(violations)), ("closures", len(closures)),
+            ("ready_fall_vdd_v", float(np.interp(fall, time, vdd))), ("ready_violations", len(violations)), ("closures", len(closures)),
             ("ready_back_us", (ready_back - back) * 1e6)]
 
 

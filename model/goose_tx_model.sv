@@ -44,6 +44,7 @@ module goose_tx_model (
 
   real vref_filtered;
   real pd_low_since = 0.0;
+  logic pd_seen = 1'b0;
   real present_since = -1.0;
   real settle_ns;
 
@@ -138,8 +139,6 @@ module goose_tx_model (
       end
     end
 
-  always @(negedge pd) pd_low_since = $realtime;
-
   // vddl sense with its hysteresis
   always @(vddl, loaded)
     if (loaded) begin
@@ -154,7 +153,14 @@ module goose_tx_model (
   // then. a rise above the rising trip sets it after the rest of the wake time or after the
   // comparator's rising response, whichever is later. a reference that returns with the bias
   // already running is decided after the response of the reference path.
+  // pd's fall is taken here, not in a block of its own, because a block that wakes on the same
+  // step could run first and read the previous fall
   always @(pd, vdd, vref_filtered, vref_present, loaded) begin
+    if (pd !== pd_seen) begin
+      if (!pd)
+        pd_low_since = $realtime;
+      pd_seen = pd;
+    end
     if (loaded) begin
       if (pd || !vref_present) begin
         disable settling;

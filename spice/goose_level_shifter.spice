@@ -28,10 +28,4 @@ XMNY y set vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2
 XMPYB yb clr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNYB yb clr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load
-cwab ab vss 1f
-* estimated wire load
-cwset set vss 1f
-* estimated wire load
-cwclr clr vss 1f
 .ends goose_level_shifter

@@ -47,6 +47,7 @@ def test_slow_fall_is_judged_from_the_own_trip(wave_file):
     trip = 1e-6 + 2e-6 * (3.3 - 1.2 / RATIO) / 2.3
     figures = run(wave_file, stop=8e-6, fall=2e-6, ready_fall=trip + 150e-9, ready_back=6e-6)
     assert figures["ready_fall_ns"] == pytest.approx(150, abs=1.0)
+    assert figures["ready_fall_vdd_v"] == pytest.approx(1.2 / RATIO - 150e-9 * 2.3 / 2e-6, abs=2e-3)
     assert figures["ready_violations"] == 0
     # a divider that trips at 2.727 V is judged from where vdd passes the lowest legal trip, 2.80 V
     figures = run(wave_file, stop=8e-6, fall=2e-6, ready_fall=trip + 150e-9, ready_back=6e-6, tap=lambda vdd: 0.44 * vdd)
@@ -75,8 +76,11 @@ def test_late_fall_and_ready_high_while_vdd_is_low(wave_file):
     # own 2.857 V trip plus 50 mV of hysteresis, and at 2.92 V, above both
     assert run(wave_file, stop=8e-6, fall=2e-6, ready_fall=1.5e-6, ready_back=4.635e-6)["ready_violations"] == 1
     assert run(wave_file, stop=8e-6, fall=2e-6, ready_fall=1.5e-6, ready_back=4.67e-6)["ready_violations"] == 0
-    # ready falling ahead of the trip is no later than it
-    assert run(wave_file, ready_fall=1.008e-6)["ready_fall_ns"] == 0
+    # ready falling ahead of the trip is no later than it, and vdd is still above the trip there
+    early = run(wave_file, ready_fall=1.008e-6)
+    assert early["ready_fall_ns"] == 0
+    # the ready edge of the test signal crosses half of vddl half a sample after its window ends
+    assert early["ready_fall_vdd_v"] == pytest.approx(3.3 - 8.5e-9 * 2.3 / 50e-9, abs=2e-3)
 
 
 def test_closure_counts_a_rising_gate_and_not_a_falling_supply(wave_file):

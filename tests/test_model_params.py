@@ -229,10 +229,6 @@ def run_model(tmp_path, parameters, bits, vdd=3.3, vbias=8.0):
     return model_bench.run_model(folder, params, bits, vdd, 1.8, vbias)
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
-
-@needs_icarus
 @pytest.mark.parametrize("vdd, vbias", [(3.3, 8.0), (3.0, 8.5)])
 def test_model_charge_is_the_charge_equation(tmp_path, vdd, vbias):
     bits = [0, 1, 1, 0]
@@ -245,13 +241,11 @@ def test_model_charge_is_the_charge_equation(tmp_path, vdd, vbias):
     assert model_bench.bit_errors(records, bits) == 0
 
 
-@needs_icarus
 def test_model_is_never_ready_below_the_rising_trip(tmp_path):
     with pytest.raises(MeasureError, match="no ready"):
         run_model(tmp_path, PARAMETERS, [0, 1], vdd=2.9)
 
 
-@needs_icarus
 @pytest.mark.parametrize("vref", [0.0, 0.70, 0.80])
 def test_model_is_never_ready_without_its_reference(tmp_path, monkeypatch, vref):
     monkeypatch.setattr(model_bench, "VREF", vref)
@@ -259,7 +253,6 @@ def test_model_is_never_ready_without_its_reference(tmp_path, monkeypatch, vref)
         run_model(tmp_path, PARAMETERS, [0, 1])
 
 
-@needs_icarus
 def test_model_is_ready_with_a_low_reference_above_the_sense(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "VREF", 0.85)
     assert len(run_model(tmp_path, PARAMETERS, [0, 1])) == 2
@@ -273,7 +266,6 @@ def vref_return_figures(tmp_path, parameters):
     return dict(model_bench.run_vref_return(folder, params, 3.3, 1.8, 8.0))
 
 
-@needs_icarus
 def test_model_follows_a_returning_reference_through_its_filter(tmp_path):
     # vref passes the 0.82 V sense at 1069 ns of its 1 ns steps, and ready follows 93 ns later.
     # the filtered vref is 0.209 V at the top of the ramp and lifts the falling trip past 2.7 V at
@@ -285,7 +277,6 @@ def test_model_follows_a_returning_reference_through_its_filter(tmp_path):
     assert found["ready_back_us"] > 0
 
 
-@needs_icarus
 def test_model_with_a_fast_filter_stays_down_at_low_vdd(tmp_path):
     found = vref_return_figures(tmp_path, PARAMETERS | {"vref_tau": 1e-9})
     assert found["ready_high_ns"] == 0
@@ -303,7 +294,6 @@ def test_named_figures_missing_twice_or_garbled():
         model_bench.named_figures("ready_high_ns 1x\npackets 3\n", names)
 
 
-@needs_icarus
 def test_model_stops_on_a_missing_parameter(tmp_path):
     parameters = dict(PARAMETERS)
     del parameters["trip_rise"]
