@@ -8,13 +8,20 @@ XMNI pd_n pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 p
 * l of 2 to 4 um keeps the branch currents equal from 2.5 to 3.6 V, and the 4:1 nmos ratio
 * puts about 60 mV across the resistor
 XMN1 ngate ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2 pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XR1 nsource vss vss sky130_fd_pr__res_high_po_0p35 l=120
+XMN2 pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* six units of l = 17 in one row between dummies. With the pair in fingers of XMN1's width and
+* 120 um of resistor, ib at ss_cold was 0.65 uA, too little for the comparator's response time.
+XR1A nsource core1 vss sky130_fd_pr__res_high_po_0p35 l=17
+XR1B core1 core2 vss sky130_fd_pr__res_high_po_0p35 l=17
+XR1C core2 core3 vss sky130_fd_pr__res_high_po_0p35 l=17
+XR1D core3 core4 vss sky130_fd_pr__res_high_po_0p35 l=17
+XR1E core4 core5 vss sky130_fd_pr__res_high_po_0p35 l=17
+XR1F core5 vss vss sky130_fd_pr__res_high_po_0p35 l=17
 XMP1 ngate pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 pgate pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output sink, twice xmn1 for 1 uA
-XMN3 ib ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN3 ib ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
 * the kick runs while timer is high: at once on pd release, and again once the core copy has
@@ -80,23 +87,5 @@ XMN7 pgate kick ngate vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0
 XMN8 ngate pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP7 pgate pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire load
-C1 ngate vss 5f
-* estimated wire load
-C2 pgate vss 5f
-* estimated wire load
-C3 sense vss 2f
-* estimated wire load
-C4 kick vss 2f
-* estimated wire load
-C6 running vss 2f
-* estimated wire load
-C5 ib vss 10f
-* estimated wire load
-C7 sense_n vss 2f
-* estimated wire load
-C8 charge vss 2f
-* estimated wire load
-C9 timer vss 5f
 
 .ends goose_bias
