@@ -1,15 +1,16 @@
-goose_tx with vddl lost in mid-burst for 1 us and returning over 5 us
+goose_tx with vddl lost in mid-burst, fast or slowly, for 1 us and returning over 5 us
 .include ../spice/goose_tx.spice
 .include amled.spice
 .include encoder.spice
 .include encoder_run.spice
 
-.param vdd=3.3 vddl=1.8 vbias=8.0
+.param vdd=3.3 vddl=1.8 vbias=8.0 fall=50n
+.csparam stop={7.35u + fall}
 
-* vddl and the pin buffers' supply fall together in 50 ns at 1 us
+* vddl and the pin buffers' supply fall together from 1 us, in 50 ns unless a case sets the fall
 vvdd vdd 0 {vdd}
-vvddl vddl 0 pwl(0 {vddl} 1u {vddl} 1.05u 0 2.05u 0 7.05u {vddl})
-vlogic logic 0 pwl(0 {vddl} 1u {vddl} 1.05u 0 2.05u 0 7.05u {vddl})
+vvddl vddl 0 pwl(0 {vddl} 1u {vddl} {1u + fall} 0 {2u + fall} 0 {7u + fall} {vddl})
+vlogic logic 0 pwl(0 {vddl} 1u {vddl} {1u + fall} 0 {2u + fall} 0 {7u + fall} {vddl})
 vvbias vbias 0 {vbias}
 vvref vref_src 0 1.2
 rvref vref_src vref 10k
@@ -24,7 +25,7 @@ xled anode vbias amled
 set wr_singlescale
 set wr_vecnames
 save v(vddl) v(ready) v(take) i(v.xled.vaval)
-tran 50p 7.4u 0 0.5n
+tran 50p $&stop 0 0.5n
 wrdata vddl_loss.dat v(vddl) v(ready) v(take) i(v.xled.vaval)
 .endc
 .end

@@ -12,7 +12,9 @@ RECOVERED_BITS = 3
 def measure(path, vddl):
     """Frames that end before the loss and every frame that starts after ready returns must each hold
     one packet in the half of their bit. A frame that the loss cuts may lose its packet, but may hold
-    no second one and none in the wrong half. Every other packet is uncommanded."""
+    no second one and none in the wrong half. Every other packet is uncommanded. ready falls where it
+    drops below half of the present vddl, which on a slow fall is where the vddl sense acts, and
+    every packet from two bits after that until ready returns is late."""
     wave = read(path, ["vddl", "ready", "take", "avalanche"])
     time, supply = wave["time"], wave["vddl"]
     level = PRESENT * supply[0]
@@ -28,6 +30,13 @@ def measure(path, vddl):
     if not backs:
         raise MeasureError("ready does not return after vddl is lost")
     back = float(backs[0])
+    rises = crossings(time, wave["ready"], vddl / 2, "rise")
+    if len(rises) == 0 or rises[0] > loss:
+        raise MeasureError("ready is not up before vddl is lost")
+    falls = [edge for edge in crossings(time, wave["ready"] - supply / 2, 0.0, "fall") if edge > rises[0]]
+    if not falls or falls[0] > back:
+        raise MeasureError("ready does not fall while vddl is lost")
+    deadline = float(falls[0]) + 2 * BIT
 
     starts = [start for start in frames(time, wave["take"], vddl) if start + BIT <= time[-1]]
     bits = prbs7(len(starts))
@@ -43,10 +52,12 @@ def measure(path, vddl):
         own, other = frame_packets(found, starts[k], bits[k])
         wrong += max(0, len(own) - 1) + len(other)
     stray = unframed(found, starts, starts[-1] + BIT)
+    late = [p for p in found if deadline <= p.centre < back and p not in stray]
     settled = [k for k in after if starts[k] >= present]
     missing = max(0, RECOVERED_BITS - len(settled))
-    return [("ready_back_us", (back - loss) * 1e6), ("vddl_at_ready_v", at(time, supply, back)), ("bits_after", len(after)),
-            ("uncommanded", len(stray)), ("errors", wrong + len(stray) + missing)]
+    return [("ready_back_us", (back - loss) * 1e6), ("vddl_at_ready_v", at(time, supply, back)),
+            ("vddl_at_fall_v", at(time, supply, falls[0])), ("bits_after", len(after)), ("uncommanded", len(stray)),
+            ("late_packets", len(late)), ("errors", wrong + len(stray) + len(late) + missing)]
 
 
 if __name__ == "__main__":

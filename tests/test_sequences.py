@@ -107,6 +107,43 @@ def test_vddl_loss_refuses_a_run_that_never_recovers_or_never_loses(wave_file):
         vddl_loss.measure(wave_file("b.dat", time, np.full_like(time, VDDL), ready, take, current), VDDL)
 
 
+def slow_loss_wave(time, frames=10, ready_fall=1.0e-6, bottom=0.0):
+    # vddl falls from 0.62 us to the bottom over 2 us and returns from 2.8 to 3.6 us; ready follows vddl
+    vddl = ramp(time, [(0, VDDL), (0.62e-6, VDDL), (2.62e-6, bottom), (2.8e-6, bottom), (3.6e-6, VDDL), (1, VDDL)])
+    ready = np.minimum(square(time, [(0.1e-6, ready_fall), (3.4e-6, 1)], VDDL), vddl)
+    take1, current1 = burst(time, prbs7(frames), 0.2e-6, VDDL)
+    take2, current2 = burst(time, prbs7(frames + 8)[frames:], 3.425e-6, VDDL)
+    return vddl, ready, take1 + take2, current1 + current2
+
+
+def test_vddl_loss_slow_fall_known_answer(wave_file):
+    time = grid(4.4e-6)
+    figures = dict(vddl_loss.measure(wave_file("slow.dat", time, *slow_loss_wave(time)), VDDL))
+    # ready drops under half of vddl as its own window ends at 1.0 us, where vddl is 1.458 V
+    assert figures["vddl_at_fall_v"] == pytest.approx(VDDL * (1 - 0.38 / 2), abs=0.01)
+    assert figures["late_packets"] == 0 and figures["errors"] == 0
+
+
+def test_vddl_loss_packets_two_bits_after_the_fall_are_late(wave_file):
+    time = grid(4.4e-6)
+    # the eleventh frame starts at 1.2 us, exactly two bits after ready falls
+    figures = dict(vddl_loss.measure(wave_file("late.dat", time, *slow_loss_wave(time, frames=11)), VDDL))
+    assert figures["late_packets"] == 1 and figures["errors"] == 1
+    # with ready falling half a bit later the same packet is in time
+    figures = dict(vddl_loss.measure(wave_file("in_time.dat", time, *slow_loss_wave(time, frames=11, ready_fall=1.05e-6)),
+                                     VDDL))
+    assert figures["late_packets"] == 0 and figures["errors"] == 0
+
+
+def test_vddl_loss_refuses_a_ready_that_never_falls(wave_file):
+    time = grid(4.4e-6)
+    vddl, _, take, current = slow_loss_wave(time, bottom=0.05)
+    # ready follows vddl down and back up, so it never drops under half of vddl
+    ready = np.minimum(square(time, [(0.1e-6, 1)], VDDL), vddl)
+    with pytest.raises(MeasureError, match="does not fall"):
+        vddl_loss.measure(wave_file("a.dat", time, vddl, ready, take, current), VDDL)
+
+
 def collapse_wave(time, ready_fall=1.2e-6, ok_fall=1.2e-6, ready_back=4.0e-6, vbias_fall=1.06e-6, late=None, swap=None,
                   first=0.4e-6, count=7):
     vdd = ramp(time, [(0, 3.3), (1.1e-6, 3.3), (1.3e-6, 1.0), (3.3e-6, 1.0), (3.5e-6, 3.3), (1, 3.3)])
