@@ -30,10 +30,9 @@ def measure(path, vddl):
     if not backs:
         raise MeasureError("ready does not return after vddl is lost")
     back = float(backs[0])
-    rises = crossings(time, wave["ready"], vddl / 2, "rise")
-    if len(rises) == 0 or rises[0] > loss:
-        raise MeasureError("ready is not up before vddl is lost")
-    falls = [edge for edge in crossings(time, wave["ready"] - supply / 2, 0.0, "fall") if edge > rises[0]]
+    if at(time, wave["ready"], loss) < level / 2:
+        raise MeasureError("ready is not up when vddl is lost")
+    falls = list(crossings(time, wave["ready"] - supply / 2, 0.0, "fall"))
     if not falls or falls[0] > back:
         raise MeasureError("ready does not fall while vddl is lost")
     deadline = float(falls[0]) + 2 * BIT

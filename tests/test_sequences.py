@@ -135,13 +135,16 @@ def test_vddl_loss_packets_two_bits_after_the_fall_are_late(wave_file):
     assert figures["late_packets"] == 0 and figures["errors"] == 0
 
 
-def test_vddl_loss_refuses_a_ready_that_never_falls(wave_file):
+def test_vddl_loss_refuses_a_ready_that_is_down_at_the_loss_or_never_falls(wave_file):
     time = grid(4.4e-6)
     vddl, _, take, current = slow_loss_wave(time, bottom=0.05)
     # ready follows vddl down and back up, so it never drops under half of vddl
     ready = np.minimum(square(time, [(0.1e-6, 1)], VDDL), vddl)
     with pytest.raises(MeasureError, match="does not fall"):
         vddl_loss.measure(wave_file("a.dat", time, vddl, ready, take, current), VDDL)
+    ready = square(time, [(0.1e-6, 0.5e-6), (3.4e-6, 1)], VDDL)
+    with pytest.raises(MeasureError, match="not up"):
+        vddl_loss.measure(wave_file("b.dat", time, vddl, ready, take, current), VDDL)
 
 
 def collapse_wave(time, ready_fall=1.2e-6, ok_fall=1.2e-6, ready_back=4.0e-6, vbias_fall=1.06e-6, late=None, swap=None,
