@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all cosim logic-cosim flow layout layout-plot venv test pytest signoff prbs-plot emitter-iv crossed-corners ramp-1ms plots clean
+.PHONY: all cosim logic-cosim flow layout layout-plot venv test pytest signoff prbs-plot emitter-iv crossed-corners ramp-1ms ripple-record plots clean
 
 all: cosim logic-cosim layout
 
@@ -98,6 +98,15 @@ plots: all venv
 	$(PYTHON) measure/plot_pulse.py build/records/pulse_tt/spec/pulse/tt/pulse_anode.dat doc/pulse_tt.png
 	$(PYTHON) measure/plot_bod.py doc/bod_trips.png build/records/bod/spec/bod tt ss_cold ff_hot
 	$(PYTHON) measure/plot_wake.py build/records/wake_tt/spec/wake/tt/wake.dat doc/wake_tt.png
+
+# brown-out decisions with ripple over the hysteresis, outside CI: 80 mV peak to peak at 1 MHz, and
+# at 20 MHz on sweeps of 1 and 4 mV/us, each at the three corners; about 25 minutes on three cores
+RIPPLE_SIM := signoff sim signoff/goose.toml bod_ripple -j 3 --at ripple=80m
+ripple-record: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+ripple-record: all venv
+	$(RIPPLE_SIM) --at frequency=1meg --out build/records/ripple_1mhz
+	$(RIPPLE_SIM) --at frequency=20meg --out build/records/ripple_20mhz
+	$(RIPPLE_SIM) --at frequency=20meg --at slope=4 --out build/records/ripple_20mhz_fast
 
 # a whole PRBS7 period on the real-number model at each corner, outside CI: about two minutes
 # on two cores. A failed row still gets its record written, and the record script then exits non-zero.

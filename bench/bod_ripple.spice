@@ -6,11 +6,14 @@ goose brown-out decisions with ripple on a slow vdd sweep
 
 .option method=gear
 
-.param ripple=50m frequency=4meg
+.param ripple=50m frequency=4meg slope=1
 
-* supply: 1 mV/us from 2.93 down to 2.80 V, then from 2.85 up to 2.97 V, with the ripple on top
-* (50 mV peak to peak at 4 MHz unless a case sets it), so it crosses each trip for about 50 us
-Vvdd vdd_sweep 0 pwl(0 {vdd} 5u {vdd} 12u 2.93 142u 2.80 143u 2.85 263u 2.97)
+* supply: slope mV/us from 2.93 down to 2.80 V, then from 2.85 up to 2.97 V, with the ripple on top
+* (50 mV peak to peak at 4 MHz and 1 mV/us unless a case sets them), so it crosses each trip for
+* about 50 us
+Vvdd vdd_sweep 0 pwl(0 {vdd} 5u {vdd} 12u 2.93 {12u + 130u/slope} 2.80 {13u + 130u/slope} 2.85 {13u + 250u/slope} 2.97)
+.csparam fall_end={12u + 130u/slope}
+.csparam rise_end={13u + 250u/slope}
 Vripple vdd vdd_sweep sin(0 {ripple/2} {frequency})
 Vvddl vddl 0 {vddl}
 
@@ -33,13 +36,14 @@ Ehalf half 0 vdd 0 0.5
 
 .control
 save v(bod_ok) v(ok) v(half)
-tran 2n 263u 0 $&ceiling
+tran 2n $&rise_end 0 $&ceiling
 
 * edges of bod_ok and ok on each sweep, exactly one each if the decision does not chatter
 let last = length(time) - 1
 let t = time[1,last]
-let falling = (t ge 12u) * (t lt 142.5u)
-let rising = (t ge 142.5u)
+let split = fall_end + 0.5u
+let falling = (t ge 12u) * (t lt split)
+let rising = (t ge split)
 
 let high = v(bod_ok) gt v(half)
 let change = abs(high[1,last] - high[0,last - 1])
