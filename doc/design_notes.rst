@@ -104,6 +104,16 @@ Legal supply step
    couples through the copy's gate-drain capacitance. The dip bench steps vdd both ways mid-burst at
    every corner with no error.
 
+Bias current lower once drawn in fingers
+   The first drawing of goose_bias kept the 120 um core resistor, as six units of l = 20, and drew
+   XMN2 (w = 16) and XMN3 (w = 8) as fingers of XMN1's 4 um. Extracted, ib fell to 0.652 uA at ss_cold
+   and 0.917 uA at tt, and the comparator's falling response reached 107 ns at ss_cold. A w = 16 device
+   and a w = 4 device fall in different size ranges of the kit's models, so the schematic's 1 : 4 pair
+   was not the drawn one, and the six units' contacts cost about 4 % more. The schematic now writes the
+   fingers (w = 4, m = 4 and m = 2), so it gives the extracted current, and the units are l = 17, 102 um
+   in all, which restores 94 ns at ss_cold (``signoff sim signoff/goose.toml bod_response``, extracted
+   bias). ib rises 17 % at ff_hot, to 1.59 uA.
+
 Brown-out detector
 ------------------
 
@@ -281,6 +291,11 @@ ready floating on a vddl return
    on vddl has no drive there, and the encoder sent six bits with ok low (vddl_loss bench). An NMOS
    gated from the vdd side now pulls ready low whenever ok is low.
 
+Layout fault refused by LVS
+   The loads of the shifter drawn as wide as its pull-downs, the planted fault that the charge row must
+   catch, also breaks LVS, because the drawn sizes no longer match the schematic. The fault still
+   counts, because its run fails the charge row at ss_cold as it did on the schematic.
+
 Encoder in ngspice
 ------------------
 
@@ -345,6 +360,19 @@ Frame in flight at a collapse
    The collapse measurement counted the frame in flight when VBIAS starts to fall as an unframed
    packet. That frame is now framed and not judged, and a test covers it.
 
+ready up from the operating point
+   The slow vddl case of the vddl_loss bench was refused as "ready is not up before vddl is lost",
+   because with pd low from time 0 the operating point already has ready high and there is no rising
+   edge. ready now counts as up when it is high at the loss.
+
+Ripple over the hysteresis
+   80 mV of ripple at 20 MHz gave one edge of ok each way on the 1 mV/us sweep at tt, but three edges
+   at the falling trip on a 4 mV/us sweep (``signoff sim signoff/goose.toml bod_ripple --corner tt --at
+   ripple=80m --at frequency=20meg --at slope=4``, schematic detector). The divider's compensation
+   passes the ripple to the tap at every frequency, so above the hysteresis a single decision depends on
+   the comparator's response and on the sweep. Only ripple under the hysteresis is held by a row; the
+   cases over it are a record (``make ripple-record``).
+
 Logic and model
 ---------------
 
@@ -377,6 +405,16 @@ Model charge low by 2 %
    states that a pulse starts and ends in. Cp comes from stepping the held anode from vdd to VBIAS - VBR,
    CQ from closing the switch onto an anode fed from VBIAS - VBR through the emitter resistance, and R_TG
    from the decay of that current. The model then agrees within 0.35 to 0.39 %.
+
+Wake time read before pd's fall was recorded
+   The model wrote the time of pd's fall in a block of its own and read it in the decision block, which
+   also wakes on pd. When both woke on the same step, the wake depended on which block the simulator ran
+   first, and a decision block run first would have used the previous fall and released ready after the
+   rising response alone. The decision block now records pd's fall itself. tb/goose_tx_model_wake.sv
+   releases pd on the same step as a change of vdd, after a 25 ns power-down too, and its test asks
+   for ready after exactly the wake parameter (tests/test_model_wake.py). Icarus ran the old model in the
+   safe order, so the test passes on both, and it guards the order from now on. Verilator does not run
+   the model, which disables blocks by name.
 
 Trip outside the bench ramp
    The brown-out bench ramps only across 2.80 to 2.95 V, so it cannot see a trip that a fault moves out of
