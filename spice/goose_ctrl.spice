@@ -1,26 +1,28 @@
 .subckt goose_ctrl bod_ok pd_h ok ready vddl vdd vss
 
-* vddl gone, high below about 0.6 to 1.0 V of vddl
-* the pull-up sees only vdd - vddl on its gates, and five 20 um long devices in series keep
-* it near 20 nA until vddl collapses
-XMG1 pullup pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG2 weak1 vddl pullup vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG3 weak2 vddl weak1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG4 weak3 vddl weak2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG5 weak4 vddl weak3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG6 gone vddl weak4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG7 gone vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMG8 gone pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* vddl sense, a level shifter replica with its pull-down weakened
-* lost is set while vddl is gone and cleared only once the 1.5 um pull-down, gated by vddl, beats
-* a load at full drive. that happens 0.3 V above the vddl at which a real shifter first flips,
-* near 1.4 V at ss_cold and below 1.55 V at every corner.
-XMR1 lost present vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR2 present lost vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR3 lost vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMR4 present gone vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR5 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vddl sense, a ratioed stage on vdd with both devices gated by vddl
+* lost rises as vddl falls, because the nmos loses drive while the pmos gains it, so the sense acts
+* on a fall as well as on a return. like a shifter's pull-down contest, the trip rises with the nmos
+* threshold and with vdd. it draws 70 to 320 nA while enabled and none in power-down.
+* pd_h switch on lost, short so that lost carries little capacitance
+XMS1 lost pd_h sense_top vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* shorted by xms4 while lost is high, about 7 % more pull-up for a small static hysteresis
+XMS2 sense_top vddl sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the pull-up's length sets the current. longer units cut it but lag a 10 us fall by their gate charge
+XMS3 sense_mid vddl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS4 sense_top present sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the pull-down's length puts the release under 1.55 V at ff with -40 C and over 1.25 V at sf
+XMS5 lost vddl sink1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS6 sink1 vddl sink2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS7 sink2 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS8 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS9 present lost vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS10 present lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* kick follows lost and pushes it on through the capacitor once the first inverter has switched
+XMS11 kick present vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS12 kick present vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 8 fF, near lost's own load
+XCS kick lost sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * vdd good, two pmos diode drops under vdd
 * good follows vdd down through the capacitor on a fast fall, so the same two drops set the trip at
@@ -134,8 +136,6 @@ XMP8 ok_n ok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 p
 XMN8 ok_n ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN9 ready ok_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load
-C1 gone vss 2f
 * estimated wire load
 C2 ok vss 10f
 * estimated wire load
