@@ -2,27 +2,24 @@
 
 * vddl sense, a ratioed stage on vdd with both devices gated by vddl
 * lost rises as vddl falls, because the nmos loses drive while the pmos gains it, so the sense acts
-* on a fall as well as on a return. like a shifter's pull-down contest, the trip rises with the nmos
-* threshold and with vdd. it draws 70 to 320 nA while enabled and none in power-down.
-* pd_h switch on lost, short so that lost carries little capacitance
+* on a fall as well as on a return. the trip rises with vdd by about 0.37 V/V and with the nmos
+* threshold. the stage draws 90 to 480 nA while enabled and none in power-down.
+* on a 10 us ramp lost lags the static trip by about 30 mV each way, set by the stage current
+* against the few fF on lost, so lost sees only short devices and drives no capacitor.
+* pd_h switch on lost, minimum size to keep lost light
 XMS1 lost pd_h sense_top vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* shorted by xms4 while lost is high, about 7 % more pull-up for a small static hysteresis
-XMS2 sense_top vddl sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the pull-up's length sets the current. longer units cut it but lag a 10 us fall by their gate charge
-XMS3 sense_mid vddl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* shorted by xms4 while lost is high, 7 % of the pull-up's length for about 7 mV of static hysteresis
+XMS2 sense_top vddl sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the pull-up's length sets the stage current; 9 um gives 90 nA at ss_cold and under 0.5 uA at ff_hot
+XMS3 sense_mid vddl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS4 sense_top present sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the pull-down's length puts the release under 1.55 V at ff with -40 C and over 1.25 V at sf
+* short device on lost over the long one, so the long channel hangs off sink1
 XMS5 lost vddl sink1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS6 sink1 vddl sink2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS7 sink2 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the pull-down's length centres the release, 1.34 V at ss_cold and 1.53 V at ff_hot
+XMS6 sink1 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=9.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS8 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS9 present lost vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS10 present lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* kick follows lost and pushes it on through the capacitor once the first inverter has switched
-XMS11 kick present vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS12 kick present vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 8 fF, near lost's own load
-XCS kick lost sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * vdd good, two pmos diode drops under vdd
 * good follows vdd down through the capacitor on a fast fall, so the same two drops set the trip at
@@ -135,16 +132,5 @@ XMN6 ready ready_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=
 XMP8 ok_n ok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN8 ok_n ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN9 ready ok_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire load
-C2 ok vss 10f
-* estimated wire load
-C3 ready vss 5f
-* estimated wire load
-C4 lost vss 2f
-* estimated wire load
-C5 good vss 2f
-* estimated wire load
-C6 collapse vss 2f
 
 .ends goose_ctrl
