@@ -148,6 +148,33 @@ def draw_tracks(tracks, pins, trunks):
         rect("met2", min(xs) - 200, y - 130, max(xs) + 200, y + 130)
 
 
+
+def join_channels(every, rails):
+    """Met3 trunks, one a net found in more than one channel, each as near its pins as the others allow."""
+    trunks, taken = [], [x for x, _ in rails]
+    shared = sorted({net for tracks, _ in every for net in tracks if net not in ("vss", "vdd")
+                     and sum(net in tracks for tracks, _ in every) > 1})
+    wanted = {}
+    for net in shared:
+        xs = [x for _, pins in every for x, pin_net, _ in pins if pin_net == net]
+        wanted[net] = sum(xs) // len(xs)
+    for net in sorted(shared, key=wanted.get):
+        x = wanted[net] - wanted[net] % 10
+        step = 0
+        while any(abs(x + step - t) < TRUNK for t in taken):
+            step = -step if step > 0 else TRUNK - step
+        x += step
+        taken.append(x)
+        trunks.append((x, net))
+        ys = [tracks[net] for tracks, _ in every if net in tracks]
+        for y in ys:
+            via2(x, y)
+        rect("met3", x - 170, min(ys) - 165, x + 170, max(ys) + 165)
+    for tracks, pins in every:
+        draw_tracks(tracks, pins, trunks + rails)
+    return trunks
+
+
 layout = db.Layout()
 layout.dbu = 0.001
 cell = None

@@ -6,20 +6,25 @@
 * threshold. the stage draws 90 to 480 nA while enabled and none in power-down.
 * on a 10 us ramp lost lags the static trip by about 30 mV each way, set by the stage current
 * against the few fF on lost, so lost sees only short devices and drives no capacitor.
-* pd_h switch on lost, minimum size to keep lost light
-XMS1 lost pd_h sense_top vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* shorted by xms4 while lost is high, 7 % of the pull-up's length for about 7 mV of static hysteresis
-XMS2 sense_top vddl sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pd_h switch at the vdd end, so that lost sees only the short devices
+XMS1 sense_switch pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the pull-up's length sets the stage current; 9 um gives 90 nA at ss_cold and under 0.5 uA at ff_hot
-XMS3 sense_mid vddl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS4 sense_top present sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS3 sense_mid vddl sense_switch vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* shorted by xms4 while lost is high, 7 % of the pull-up's length for about 10 mV of static hysteresis
+XMS2 lost vddl sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* as long as xms2, so the two share one diffusion with lost between them
+XMS4 lost present sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * short device on lost over the long one, so the long channel hangs off sink1
 XMS5 lost vddl sink1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the pull-down's length centres the release, 1.34 V at ss_cold and 1.53 V at ff_hot
 XMS6 sink1 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=9.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS8 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lost drives this inverter alone; the nor takes its copy gone, which keeps the nor's gates and
+* wiring off lost
 XMS9 present lost vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS10 present lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS11 gone present vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS12 gone present vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vdd good, two pmos diode drops under vdd
 * good follows vdd down through the capacitor on a fast fall, so the same two drops set the trip at
@@ -93,14 +98,14 @@ XMF8 collapsed collapsed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=
 XMP1 bad bod_ok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN1 bad bod_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ok = nor(bad, pd_h, lost, collapsed), pmos stack twice as wide
+* ok = nor(bad, pd_h, gone, collapsed), pmos stack twice as wide
 XMP2 nor1 pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3 nor2 bad nor1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP4 nor3 lost nor2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4 nor3 gone nor2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP7 ok collapsed nor3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 ok pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN3 ok bad vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN4 ok lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN4 ok gone vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN7 ok collapsed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * collapse held for about 100 ns after it clears, on vddl
