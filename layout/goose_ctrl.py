@@ -171,19 +171,19 @@ via1(lost_x, lost_n)
 via1(lost_x, lost_p)
 rect("met1", lost_x - 130, lost_n, lost_x + 130, lost_p)
 
-# capacitors past the channels' right end, bottom plates on met3 over their tracks
-reach = max(x for _, pins in ((0, pins_n), (0, pins_p)) for x, _, _ in pins) + 2000
+# capacitors past the channels' right end (xcd, then xch), bottom plates on met3 over their tracks
+reach = max(x for x, _, _ in pins_n + pins_p) + 2000
 lands = []
-for name, top, bottom, size in (("XCD", "vdd", "good", 8000), ("XCH", "collapse_n", "vss", 4500)):
-    tracks = tracks_n if bottom in tracks_n else tracks_p
-    plate_y = tracks[bottom] - 500
+for top, bottom, size in (("vdd", "good", 8000), ("collapse_n", "vss", 4500)):
+    bottom_tracks = tracks_n if bottom in tracks_n else tracks_p
+    plate_y = bottom_tracks[bottom] - 500
     rect("met3", reach, plate_y, reach + size + 2000, plate_y + size + 2000)
     rect("capm", reach + 1000, plate_y + 1000, reach + 1000 + size, plate_y + 1000 + size)
     centre_x, centre_y = reach + 1000 + size // 2, plate_y + 1000 + size // 2
     for dx in (-300, 300):
         for dy in (-300, 300):
             square("via3", centre_x + dx, centre_y + dy, 200)
-    via2(reach + 500, tracks[bottom])
+    via2(reach + 500, bottom_tracks[bottom])
     lands.append((reach + 500, bottom))
     land_x = reach + size + 3600
     top_tracks = tracks_n if top in tracks_n else tracks_p

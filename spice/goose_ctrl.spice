@@ -3,14 +3,14 @@
 * vddl sense, a ratioed stage on vdd with both devices gated by vddl
 * lost rises as vddl falls, because the nmos loses drive while the pmos gains it, so the sense acts
 * on a fall as well as on a return. the trip rises with vdd by about 0.37 V/V and with the nmos
-* threshold. the stage draws 90 to 480 nA while enabled and none in power-down.
-* on a 10 us ramp lost lags the static trip by about 30 mV each way, set by the stage current
-* against the few fF on lost, so lost sees only short devices and drives no capacitor.
-* pd_h switch at the vdd end, so that lost sees only the short devices
+* threshold. the stage draws 90 to 490 nA while enabled and none in power-down.
+* on a 10 us ramp lost lags the static trip by about 30 mV each way, which is set by the stage
+* current against the few fF on lost. lost therefore sees short devices only and drives no capacitor.
+* pd_h switch at the vdd end, away from lost
 XMS1 sense_switch pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the pull-up's length sets the stage current; 9 um gives 90 nA at ss_cold and under 0.5 uA at ff_hot
+* the pull-up's length sets the stage current, 9 um for 120 nA at ss_cold and 480 nA at ff_hot
 XMS3 sense_mid vddl sense_switch vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* shorted by xms4 while lost is high, 7 % of the pull-up's length for about 10 mV of static hysteresis
+* shorted by xms4 while lost is high, 7 % of the pull-up's length for about 14 mV of static hysteresis
 XMS2 lost vddl sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * as long as xms2, so the two share one diffusion with lost between them
 XMS4 lost present sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -19,8 +19,8 @@ XMS5 lost vddl sink1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.
 * the pull-down's length centres the release, 1.34 V at ss_cold and 1.53 V at ff_hot
 XMS6 sink1 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=9.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS8 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* lost drives this inverter alone; the nor takes its copy gone, which keeps the nor's gates and
-* wiring off lost
+* lost drives this inverter alone. the nor takes the copy gone, which keeps the nor's gates and
+* wiring off lost.
 XMS9 present lost vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS10 present lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS11 gone present vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
