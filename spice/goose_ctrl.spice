@@ -1,26 +1,30 @@
 .subckt goose_ctrl bod_ok pd_h ok ready vddl vdd vss
 
-* vddl gone, high below about 0.6 to 1.0 V of vddl
-* the pull-up sees only vdd - vddl on its gates, and five 20 um long devices in series keep
-* it near 20 nA until vddl collapses
-XMG1 pullup pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG2 weak1 vddl pullup vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG3 weak2 vddl weak1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG4 weak3 vddl weak2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG5 weak4 vddl weak3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG6 gone vddl weak4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMG7 gone vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMG8 gone pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* vddl sense, a level shifter replica with its pull-down weakened
-* lost is set while vddl is gone and cleared only once the 1.5 um pull-down, gated by vddl, beats
-* a load at full drive. that happens 0.3 V above the vddl at which a real shifter first flips,
-* near 1.4 V at ss_cold and below 1.55 V at every corner.
-XMR1 lost present vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR2 present lost vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR3 lost vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMR4 present gone vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR5 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vddl sense, a ratioed stage on vdd with both devices gated by vddl
+* lost rises as vddl falls, because the nmos loses drive while the pmos gains it, so the sense acts
+* on a fall as well as on a return. the trip rises with vdd by about 0.37 V/V and with the nmos
+* threshold. the stage draws 90 to 490 nA while enabled and none in power-down.
+* on a 10 us ramp lost lags the static trip by about 30 mV each way, which is set by the stage
+* current against the few fF on lost. lost therefore sees short devices only and drives no capacitor.
+* pd_h switch at the vdd end, away from lost
+XMS1 sense_switch pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the pull-up's length sets the stage current, 9 um for 120 nA at ss_cold and 480 nA at ff_hot
+XMS3 sense_mid vddl sense_switch vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* shorted by xms4 while lost is high, 7 % of the pull-up's length for about 14 mV of static hysteresis
+XMS2 lost vddl sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* as long as xms2, so the two share one diffusion with lost between them
+XMS4 lost present sense_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* short device on lost over the long one, so the long channel hangs off sink1
+XMS5 lost vddl sink1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the pull-down's length centres the release, 1.34 V at ss_cold and 1.53 V at ff_hot
+XMS6 sink1 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=9.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS8 lost pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lost drives this inverter alone. the nor takes the copy gone, which keeps the nor's gates and
+* wiring off lost.
+XMS9 present lost vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS10 present lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS11 gone present vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS12 gone present vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vdd good, two pmos diode drops under vdd
 * good follows vdd down through the capacitor on a fast fall, so the same two drops set the trip at
@@ -94,14 +98,14 @@ XMF8 collapsed collapsed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=
 XMP1 bad bod_ok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN1 bad bod_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ok = nor(bad, pd_h, lost, collapsed), pmos stack twice as wide
+* ok = nor(bad, pd_h, gone, collapsed), pmos stack twice as wide
 XMP2 nor1 pd_h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3 nor2 bad nor1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP4 nor3 lost nor2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4 nor3 gone nor2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP7 ok collapsed nor3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 ok pd_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN3 ok bad vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN4 ok lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN4 ok gone vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN7 ok collapsed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * collapse held for about 100 ns after it clears, on vddl
@@ -133,18 +137,5 @@ XMN6 ready ready_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=
 XMP8 ok_n ok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN8 ok_n ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN9 ready ok_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire load
-C1 gone vss 2f
-* estimated wire load
-C2 ok vss 10f
-* estimated wire load
-C3 ready vss 5f
-* estimated wire load
-C4 lost vss 2f
-* estimated wire load
-C5 good vss 2f
-* estimated wire load
-C6 collapse vss 2f
 
 .ends goose_ctrl
