@@ -163,3 +163,31 @@ def start(name):
 def write(path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
+
+
+# res_high_po_0p35 unit: a 350 nm poly strip whose body (polyres) is the drawn l, with a 2 um
+# slot contact in a head at each end
+RES_WIDTH = 350
+RES_HEAD = 2080
+
+
+def resistor_row(xs, y, length):
+    """Vertical resistor units centred on xs, poly from y up; returns the bottom and top pad edges."""
+    top = y + 2 * RES_HEAD + length
+    for x in xs:
+        rect("poly", x - RES_WIDTH // 2, y, x + RES_WIDTH // 2, top)
+        rect("polyres", x - RES_WIDTH // 2, y + RES_HEAD, x + RES_WIDTH // 2, top - RES_HEAD)
+        for end in (y, top - RES_HEAD - 80):
+            rect("licon", x - 95, end + 80, x + 95, end + RES_HEAD)
+        for low, high, sign in ((y, y + RES_HEAD + 80, 1), (top - RES_HEAD - 80, top, -1)):
+            rect("li", x - 175, low, x + 175, high)
+            for i in range(6):
+                start = (low + 95 + i * 360) if sign > 0 else (high - 265 - i * 360)
+                rect("mcon", x - 85, start, x + 85, start + 170)
+        rect("met1", x - 125, y + 30, x + 125, y + RES_HEAD + 55)
+        rect("met1", x - 125, top - RES_HEAD - 55, x + 125, top - 30)
+    left, right = min(xs), max(xs)
+    rect("psdm", left - 285, y - 110, right + 285, top + 110)
+    rect("npc", left - 270, y - 95, right + 270, top + 95)
+    rect("rpm", left - 635, y - 200, right + 635, top + 200)
+    return y + 30, top - 30

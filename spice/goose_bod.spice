@@ -243,33 +243,4 @@ XCA armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMV7 present absent vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMV8 present absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire load
-C1 tap vss 10f
-* estimated wire load
-C2 vref_filtered vss 10f
-* estimated wire load
-C3 tail vss 5f
-* estimated wire load
-C4 left vss 3f
-* estimated wire load
-C5 right vss 3f
-* estimated wire load
-C10 div26 vss 3f
-* estimated wire load
-C6 sense vss 3f
-* estimated wire load
-C7 bod_ok vss 5f
-* estimated wire load
-C8 ib vss 5f
-* estimated wire load
-C9 absent vss 2f
-* estimated wire load
-C11 present vss 2f
-* estimated wire load
-C14 armed vss 2f
-* estimated wire load
-C12 upper vss 3f
-* estimated wire load
-C13 mirror vss 3f
-
 .ends goose_bod
