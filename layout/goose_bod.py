@@ -82,30 +82,30 @@ for x in (xs[0], xs[-1]):
 for x in vss_drops:
     rect("met1", x - 115, top_pad - 100, x + 115, rail_n)
 
-# comparator nmos: output stage at the left, loads in the middle, tap devices at the right
+# comparator nmos: keeper at the left, loads and their copies at the right under the input pair
 logic_n = [
+    Strip("XMK1", 420, ["keep", "vss"], ["sense_n"], 1000),
+    Strip("XMK4 XMK3 XMK2", 420, ["keep", None, None, "sense"], ["tap"] * 3, 20000),
+    Strip("XMNT", 420, ["tap", "vss"], ["pd"]),
+    Strip("XMV4", 2000, ["absent", "foot"], ["vref"], 1000),
+    Strip("XMV5", 1000, ["foot", "vss"], ["armed"]),
+    Strip("XMNI XMV10", 420, ["pd_n", "vss", "armed"], ["pd", "pd"]),
     Strip("XMN13", 420, ["bod_ok", "vss"], ["sense_n"]),
     Strip("XMN12 XMV8", 420, ["sense_n", "vss", "present"], ["sense", "absent"], 1000),
-    Strip("XMNR XMNS", 420, ["right", "vss", "sense"], ["absent", "absent"]),
-    Strip("XMK1", 420, ["keep", "vss"], ["sense_n"], 1000),
-    Strip("XMNI XMV10", 420, ["pd_n", "vss", "armed"], ["pd", "pd"]),
-    Strip("XMV5", 1000, ["foot", "vss"], ["armed"]),
-    Strip("XMV4", 2000, ["absent", "foot"], ["vref"], 1000),
+    Strip("XMNS XMNR", 420, ["sense", "vss", "right"], ["absent", "absent"]),
     Strip("XM3 XM8 XM4", 420, ["left", "left", "vss", "sense", "vss", "right", "right"],
           ["left", "left", "left", "left", "right", "right"], 6000),
     Strip("XM9", 420, ["mirror", "vss"], ["right"], 12000),
-    Strip("XMNT", 420, ["tap", "vss"], ["pd"]),
-    Strip("XMK2 XMK3 XMK4", 420, ["sense", None, None, "keep"], ["tap"] * 3, 20000),
 ]
 
 # pmos on vdd, then the input pair and cascodes in a well of their own on tail
 logic_p = [
-    Strip("XMP13", 1000, ["bod_ok", "vdd"], ["sense_n"]),
-    Strip("XMP12 XMV7", 420, ["sense_n", "vdd", "present"], ["sense", "absent"], 1000),
     Strip("XMPI XMPBD", 420, ["pd_n", "vdd", "ib"], ["pd", "pd_n"]),
-    Strip("XMPM XMV6 XMV3", 420, ["mirror", "vdd", "absent", "extra"], ["pd_n", "pd_n", "present"]),
     Strip("XMV2", 420, ["extra", "vdd"], ["ib"], 8000),
     Strip("XMV1 XMV9", 420, ["absent", "vdd", "armed"], ["ib", "ib"], 4000),
+    Strip("XMPM XMV6 XMV3", 420, ["mirror", "vdd", "absent", "extra"], ["pd_n", "pd_n", "present"]),
+    Strip("XMP13", 1000, ["bod_ok", "vdd"], ["sense_n"]),
+    Strip("XMP12 XMV7", 420, ["sense_n", "vdd", "present"], ["sense", "absent"], 1000),
     Strip("XM10 XM11", 420, ["mirror", "vdd", "sense", "vdd", "sense", "vdd"], ["mirror"] * 5, 4000),
     Strip("XMPB XMPT", 2000, ["tail", "vdd", "tail", "vdd", "ib"], ["ib"] * 4, 4000),
     Strip("XMPD XMH", 4000, ["vdd", "top", "upper"], ["pd", "sense_n"]),
@@ -130,7 +130,8 @@ c1p_first = c1n_first + (len(nets_n) + len(nets_p)) * TRACK
 width_p = max(s.width for s in logic_p + island)
 base_p = c1p_first + 450 + PAD + width_p
 rail_p = base_p + 610
-px1, px2 = row(logic_p, 1000, base_p, -1, {"vdd": (rail_p, False)}, pins_p := [])
+span_p = sum(s.span + STRIP_GAP for s in logic_p + island) + 3500
+px1, px2 = row(logic_p, max(1000, nx2 - span_p), base_p, -1, {"vdd": (rail_p, False)}, pins_p := [])
 implant("psdm", px1, px2, base_p, -1, width_p)
 tap_line("nsdm", px1, rail_p - 210, px2 + 210, rail_p + 210)
 rect("met1", px1, rail_p - 200, px2 + 210, rail_p + 200)
