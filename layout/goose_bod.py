@@ -149,8 +149,15 @@ rect("met1", well_x + 95, well_tap[0][1] - 145, well_x + 325, rail_p)
 pins_p.append((well_x + 210, "tail", well_tap[0][1] - 145))
 rect("nwell", ix1 - 400, base_p - width_p - 400, well_x + 820, rail_p + 610)
 
-c1n = channel(pins_n, c1n_first, 1)
-c1p = channel(pins_p, c1p_first, -1)
+# sense takes the tracks next to the rows, and its inverse the tracks farthest from them, so
+# that the output swing does not couple back into the decision node
+def sense_order(pins):
+    nets = sorted({net for _, net, _ in pins} - {"sense", "sense_n"})
+    return ["sense"] + nets + ["sense_n"]
+
+
+c1n = channel(pins_n, c1n_first, 1, sense_order(pins_n))
+c1p = channel(pins_p, c1p_first, -1, sense_order(pins_p))
 
 # compensation and filter capacitors beside the divider's right end, on their own trunks
 trunk_x = {"vref_filtered": 110500, "armed": 111200, "upper": 111900, "tap": 112700}
