@@ -82,33 +82,36 @@ for x in (xs[0], xs[-1]):
 for x in vss_drops:
     rect("met1", x - 115, top_pad - 100, x + 115, rail_n)
 
-# comparator nmos: keeper at the left, loads and their copies at the right under the input pair
+# comparator nmos: every drain and gate on sense together left of the loads, under the input pair
 logic_n = [
-    Strip("XMK1", 420, ["keep", "vss"], ["sense_n"], 1000),
-    Strip("XMK4 XMK3 XMK2", 420, ["keep", None, None, "sense"], ["tap"] * 3, 20000),
-    Strip("XMNT", 420, ["tap", "vss"], ["pd"]),
     Strip("XMV4", 2000, ["absent", "foot"], ["vref"], 1000),
     Strip("XMV5", 1000, ["foot", "vss"], ["armed"]),
     Strip("XMNI XMV10", 420, ["pd_n", "vss", "armed"], ["pd", "pd"]),
     Strip("XMN13", 420, ["bod_ok", "vss"], ["sense_n"]),
-    Strip("XMN12 XMV8", 420, ["sense_n", "vss", "present"], ["sense", "absent"], 1000),
-    Strip("XMNS XMNR", 420, ["sense", "vss", "right"], ["absent", "absent"]),
-    Strip("XM3 XM8 XM4", 420, ["left", "left", "vss", "sense", "vss", "right", "right"],
-          ["left", "left", "left", "left", "right", "right"], 6000),
-    Strip("XM9", 420, ["mirror", "vss"], ["right"], 12000),
+    Strip("XMNT", 420, ["tap", "vss"], ["pd"]),
+    Strip("XMK1", 420, ["keep", "vss"], ["sense_n"], 1000),
+    Strip("XMK4 XMK3 XMK2", 420, ["keep", None, None, "sense"], ["tap"] * 3, 20000),
+    Strip("XMNR XMNS", 420, ["right", "vss", "sense"], ["absent", "absent"]),
+    Strip("XM8", 420, ["vss", "sense", "vss"], ["left", "left"], 6000),
+    Strip("XMN12", 420, ["vss", "sense_n"], ["sense"], 1000),
+    Strip("XMV8", 420, ["vss", "present"], ["absent"], 1000),
+    Strip("XM3 XM4", 420, ["left", "left", "vss", "right", "right"], ["left", "left", "right", "right"], 6000),
+    Strip("XM9", 420, ["mirror", "vss"], ["right"], 6000),
 ]
 
-# pmos on vdd, then the input pair and cascodes in a well of their own on tail
+# pmos on vdd, the mirror and sense inverter above the loads, then the input pair and
+# cascodes in a well of their own on tail
 logic_p = [
     Strip("XMPI XMPBD", 420, ["pd_n", "vdd", "ib"], ["pd", "pd_n"]),
     Strip("XMV2", 420, ["extra", "vdd"], ["ib"], 8000),
     Strip("XMV1 XMV9", 420, ["absent", "vdd", "armed"], ["ib", "ib"], 4000),
-    Strip("XMPM XMV6 XMV3", 420, ["mirror", "vdd", "absent", "extra"], ["pd_n", "pd_n", "present"]),
     Strip("XMP13", 1000, ["bod_ok", "vdd"], ["sense_n"]),
-    Strip("XMP12 XMV7", 420, ["sense_n", "vdd", "present"], ["sense", "absent"], 1000),
-    Strip("XM10 XM11", 420, ["mirror", "vdd", "sense", "vdd", "sense", "vdd"], ["mirror"] * 5, 4000),
-    Strip("XMPB XMPT", 2000, ["tail", "vdd", "tail", "vdd", "ib"], ["ib"] * 4, 4000),
     Strip("XMPD XMH", 4000, ["vdd", "top", "upper"], ["pd", "sense_n"]),
+    Strip("XMPB XMPT", 2000, ["tail", "vdd", "tail", "vdd", "ib"], ["ib"] * 4, 4000),
+    Strip("XMV7", 420, ["present", "vdd"], ["absent"], 1000),
+    Strip("XMP12", 420, ["sense_n", "vdd"], ["sense"], 1000),
+    Strip("XM11 XM10", 840, ["vdd", "sense", "vdd", "mirror"], ["mirror"] * 3, 4000),
+    Strip("XMPM XMV6 XMV3", 420, ["mirror", "vdd", "absent", "extra"], ["pd_n", "pd_n", "present"]),
 ]
 pair = ["pair_left", "tail", "pair_right", "tail"] * 2 + ["pair_left"]
 pair_gates = ["tap", "vref_filtered", "vref_filtered", "tap"] * 2
@@ -126,7 +129,9 @@ implant("nsdm", nx1, nx2, base_n, 1, width_n)
 c1n_first = base_n + width_n + PAD + 450
 nets_n = sorted({net for _, net, _ in pins_n})
 nets_p = sorted({net for strip in logic_p + island for net in strip.gates + strip.regions if net not in (None, "vdd")})
-c1p_first = c1n_first + (len(nets_n) + len(nets_p)) * TRACK
+near_n = ["left", "right", "mirror", None, None, "sense", None, None, "tap"]
+near_p = ["mirror", None, None, "sense", None, None, "tap", "upper", "top"]
+c1p_first = c1n_first + (len(nets_n) + len(nets_p) + near_n.count(None) + near_p.count(None)) * TRACK
 width_p = max(s.width for s in logic_p + island)
 base_p = c1p_first + 450 + PAD + width_p
 rail_p = base_p + 610
@@ -149,15 +154,21 @@ rect("met1", well_x + 95, well_tap[0][1] - 145, well_x + 325, rail_p)
 pins_p.append((well_x + 210, "tail", well_tap[0][1] - 145))
 rect("nwell", ix1 - 400, base_p - width_p - 400, well_x + 820, rail_p + 610)
 
-# sense takes the tracks next to the rows, and its inverse the tracks farthest from them, so
-# that the output swing does not couple back into the decision node
-def sense_order(pins):
-    nets = sorted({net for _, net, _ in pins} - {"sense", "sense_n"})
-    return ["sense"] + nets + ["sense_n"]
+# sense sits two empty tracks clear of every other net, with only the nets that drive it
+# (loads, mirror) between it and the rows, so that their stubs do not cross it. sense_n takes
+# the farthest tracks, with tap and upper kept away from it. coupling from sense into mirror
+# or left is fed back through the copies, and in the first drawing it cost about 18 ns a
+# femtofarad of response.
+def track_order(pins, first):
+    nets = {net for _, net, _ in pins}
+    rest = sorted(nets - set(first) - {"sense_n"})
+    return [net for net in first if net is None or net in nets] + rest + ["sense_n"]
 
 
-c1n = channel(pins_n, c1n_first, 1, sense_order(pins_n))
-c1p = channel(pins_p, c1p_first, -1, sense_order(pins_p))
+c1n = channel(pins_n, c1n_first, 1, track_order(pins_n, near_n))
+c1p = channel(pins_p, c1p_first, -1, track_order(pins_p, near_p))
+c1n.pop(None)
+c1p.pop(None)
 
 # compensation and filter capacitors beside the divider's right end, on their own trunks
 trunk_x = {"vref_filtered": 110500, "armed": 111200, "upper": 111900, "tap": 112700}
@@ -165,9 +176,9 @@ cap_left, cap_right = 114500, 126500
 cap_bottom, cap_top = -4500, 9300
 caps = {
     "XCT1": (cap_left, cap_bottom, 10000, "upper"),
-    "XCT2": (cap_right, cap_bottom, 11800, "tap"),
+    "XCT2": (cap_right, cap_bottom, 8500, "tap"),
     "XCA": (cap_left, cap_top, 7000, "armed"),
-    "XCR": (cap_right, cap_top, 15500, "vref_filtered"),
+    "XCR": (cap_right, cap_top, 14400, "vref_filtered"),
 }
 straps = {}
 for name, (x, y, size, net) in caps.items():
@@ -213,6 +224,10 @@ for net in shared:
 for net in sorted(shared, key=wanted.get):
     if net in trunk_x:
         x = trunk_x[net]
+    elif net == "mirror":
+        # straight down onto xm9, so that it runs beside no sense wire
+        x = max(x for x, pin_net, _ in pins_n if pin_net == net)
+        taken.append(x)
     else:
         x = min(wanted[net] - wanted[net] % 10, trunk_x["vref_filtered"] - TRUNK)
         step = 0

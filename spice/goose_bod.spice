@@ -151,11 +151,15 @@ XRF23 ref22 ref23 vss sky130_fd_pr__res_high_po_0p35 l=18
 XRF24 ref23 ref24 vss sky130_fd_pr__res_high_po_0p35 l=18
 XRF25 ref24 vref_filtered vss sky130_fd_pr__res_high_po_0p35 l=18
 
-* divider compensation, 200 and 280 fF against the 59 and 43 units
+* divider compensation, 200 and 145 fF against the 59 and 43 units
+* the drawn tap carries about 130 fF more to vss (wiring, keeper and pair gates) and 15 fF
+* more to upper, and the two capacitors are sized with it so that a vdd step moves the tap
+* at once by the resistive ratio. with 280 fF the tap first moved 82 % of the way, which
+* halved the comparator's overdrive for a few hundred ns.
 * the upper capacitor sits on upper, the node that the hysteresis switch moves, so the tap
 * steps at once when a decision lands and the comparator cannot chatter on supply ripple
 XCT1 upper tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCT2 tap vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+XCT2 tap vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * bias input and tail, 3 times ib
 * the tail sets the response, 1.5 uA a side at the trip for under 100 ns at 20 mV overdrive
@@ -166,8 +170,8 @@ XMPBD ib pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 
 * reference input filter
 * the tail steps when the bias wakes on a supply ramp, and only equal source impedances on
 * both gates keep that step common-mode. the 25 units in the row match the 25 units that
-* the tap sees, and 480 fF matches the tap's two capacitors together.
-XCR vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* the tap sees, and 415 fF with the 48 fF of its wiring matches the tap's whole capacitance.
+XCR vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
 
 * input pair, wells on the tail
 * 32 um2 each for offset, since 1 mV at the input is 2.4 mV of trip
@@ -191,12 +195,17 @@ XMNR right absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0
 * output stage, the decision node
 * sense is pulled up by twice the right-hand current and down by twice the left-hand one,
 * so it trips where the pair balances and stays low whenever the pair carries no current.
-* copies are whole load units so the ratios hold at every corner. xm9 is twice as long,
-* which keeps its branch at half the tail, and xm11 takes four units back. l of 4 on the
+* copies are whole load units so the ratios hold at every corner. xm9 is one unit, so the
+* mirror carries the right-hand current, and xm11 takes two pmos units back. l of 4 on the
 * pmos mirror holds its share of the trip spread to a few mV, l of 1 gave 37 mV sigma.
-XM9 mirror right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM10 mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM11 sense mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the mirror once carried half the right-hand current in four units of w 0.42, and once drawn
+* its slow node fed the wiring's coupling from sense back into xm11, for 121 ns at ss_cold.
+* the full current costs a quarter of the tail. the pmos units are twice as wide, at the old
+* current density, because at w 0.42 xm10's drop left xm9 so little headroom at ff_hot that
+* the hysteresis fell to 47 mV.
+XM9 mirror right vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM10 mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM11 sense mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=4 m=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM8 sense left vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPM mirror pd_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNS sense absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
