@@ -296,6 +296,31 @@ Layout fault refused by LVS
    catch, also breaks LVS, because the drawn sizes no longer match the schematic. The fault still
    counts, because its run fails the charge row at ss_cold as it did on the schematic.
 
+vddl sense on a slow fall
+   The replica latch set only once vddl was gone, so on a fall of vddl over 10 us packets went on down
+   to 1.05 V at tt, and one frame at 1.05 V carried a wrong packet (vddl_loss bench, slow case). The
+   sense is now a ratioed stage on vdd, a PMOS pull-up against an NMOS pull-down with both gates on
+   vddl, whose output rises as vddl falls as well as falls as it returns. A first version with long
+   stacks (20 um units) tripped at 0.8 to 1.2 V on a 10 us ramp against 1.52 V in DC, because the
+   charge in those channels takes microseconds to move. With shorter stacks and an 8 fF capacitor from
+   an inverter back onto the sense node, the gap between release and fall was 97 to 134 mV on 10 us
+   ramps, because the capacitor loaded the node before the inverter switched. Without it, and with
+   shorter stacks still, the schematic gap is 39 to 50 mV. Drawn, the node first carried 18 fF (the
+   NOR's gates, long tracks, a wire beside the inverter output) and the extracted gap was 147 to 154 mV.
+   The NOR now takes a buffered copy, the sense devices sit first in both rows on short wires, the pd
+   switch is at the vdd end, and the tracks of the swinging inverter outputs lie away from the sense
+   node, which gives 65 to 82 mV extracted (``signoff sim signoff/goose_ctrl.toml ctrl_vddl`` at the
+   three corners and, through a scratch configuration, at ff, fs and sf with -40 C). The stage draws
+   91 to 493 nA while enabled and nothing in power-down. Its trip rises about 0.37 V for each volt of
+   vdd, so at sf with -40 C it releases at 1.249 V, where a shifter switches in 3.7 ns rather than 3 ns,
+   and at fs with -40 C, vdd 3.6 V and vddl 1.62 V (a legal pair that no configuration runs) its static
+   release is 1.601 V, 19 mV under the bottom of the vddl range. Both are open items.
+
+Collapse latch set from the operating point
+   With bod_ok high from time 0 the collapse latch of goose_ctrl powers up set and holds ok low, because
+   the operating point sees vdd good and bod_ok high at once. The ctrl_vddl bench raises bod_ok at 0.5 us,
+   after the latch has settled clear, as the comparator does after its decision.
+
 Encoder in ngspice
 ------------------
 
