@@ -4,8 +4,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from primitives import (
-    GATE_END, PAD, SD, STRIP_GAP, TRACK, TRUNK, Strip, channel, draw_tracks, implant, label, rect, row,
-    square, start, tap_line, via1, via2, write,
+    GATE_END, PAD, SD, STRIP_GAP, TRACK, Strip, centres, channel, draw_tracks, free_x, implant, label, rect,
+    row, square, start, tap_line, via1, via2, write,
 )
 
 OUT = "build/layout/goose_bias.gds"
@@ -197,16 +197,9 @@ for net, x in res_trunks.items():
 taken = [x for x, _ in trunks]
 every = [(c1n, pins_n), (c1p, pins_p)]
 shared = sorted(net for net in c1n if net in c1p and net not in res_trunks)
-wanted = {}
-for net in shared:
-    xs = [x for _, pins in every for x, pin_net, _ in pins if pin_net == net]
-    wanted[net] = sum(xs) // len(xs)
+wanted = centres(every, shared)
 for net in sorted(shared, key=wanted.get):
-    x = wanted[net] - wanted[net] % 10
-    step = 0
-    while any(abs(x + step - t) < TRUNK for t in taken):
-        step = -step if step > 0 else TRUNK - step
-    x += step
+    x = free_x(wanted[net] - wanted[net] % 10, taken)
     taken.append(x)
     trunks.append((x, net))
     for y in (c1n[net], c1p[net]):

@@ -4,8 +4,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from primitives import (
-    PAD, STRIP_GAP, TAP_GAP, TRACK, TRUNK, Strip, channel, draw_tracks, implant, label, rect, resistor_row,
-    row, square, start, tap_line, via1, via2, write,
+    PAD, STRIP_GAP, TAP_GAP, TRACK, TRUNK, Strip, centres, channel, draw_tracks, free_x, implant, label, rect,
+    resistor_row, row, square, start, tap_line, via1, via2, write,
 )
 
 OUT = "build/layout/goose_bod.gds"
@@ -217,10 +217,7 @@ every = [(c_top, pins_top), (c_bottom, pins_bottom), (c1n, pins_n), (c1p, pins_p
 shared = sorted({net for tracks, _ in every for net in tracks
                  if sum(net in tracks for tracks, _ in every) > 1} | set(trunk_x))
 trunks, taken = [], list(trunk_x.values())
-wanted = {}
-for net in shared:
-    pin_xs = [x for _, pins in every for x, pin_net, _ in pins if pin_net == net]
-    wanted[net] = sum(pin_xs) // len(pin_xs)
+wanted = centres(every, shared)
 for net in sorted(shared, key=wanted.get):
     if net in trunk_x:
         x = trunk_x[net]
@@ -229,11 +226,7 @@ for net in sorted(shared, key=wanted.get):
         x = max(x for x, pin_net, _ in pins_n if pin_net == net)
         taken.append(x)
     else:
-        x = min(wanted[net] - wanted[net] % 10, trunk_x["vref_filtered"] - TRUNK)
-        step = 0
-        while any(abs(x + step - t) < TRUNK for t in taken):
-            step = -step if step > 0 else TRUNK - step
-        x += step
+        x = free_x(min(wanted[net] - wanted[net] % 10, trunk_x["vref_filtered"] - TRUNK), taken)
         taken.append(x)
     trunks.append((x, net))
     ys = [tracks[net] for tracks, _ in every if net in tracks]

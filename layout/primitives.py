@@ -149,21 +149,31 @@ def draw_tracks(tracks, pins, trunks):
 
 
 
+def free_x(x, taken):
+    """The x nearest the one wanted that keeps a trunk's pitch from every x taken."""
+    step = 0
+    while any(abs(x + step - t) < TRUNK for t in taken):
+        step = -step if step > 0 else TRUNK - step
+    return x + step
+
+
+def centres(every, nets):
+    """The mean x of each net's pins over the channels."""
+    wanted = {}
+    for net in nets:
+        xs = [x for _, pins in every for x, pin_net, _ in pins if pin_net == net]
+        wanted[net] = sum(xs) // len(xs)
+    return wanted
+
+
 def join_channels(every, rails):
     """Met3 trunks, one a net found in more than one channel, each as near its pins as the others allow."""
     trunks, taken = [], [x for x, _ in rails]
     shared = sorted({net for tracks, _ in every for net in tracks if net not in ("vss", "vdd")
                      and sum(net in tracks for tracks, _ in every) > 1})
-    wanted = {}
-    for net in shared:
-        xs = [x for _, pins in every for x, pin_net, _ in pins if pin_net == net]
-        wanted[net] = sum(xs) // len(xs)
+    wanted = centres(every, shared)
     for net in sorted(shared, key=wanted.get):
-        x = wanted[net] - wanted[net] % 10
-        step = 0
-        while any(abs(x + step - t) < TRUNK for t in taken):
-            step = -step if step > 0 else TRUNK - step
-        x += step
+        x = free_x(wanted[net] - wanted[net] % 10, taken)
         taken.append(x)
         trunks.append((x, net))
         ys = [tracks[net] for tracks, _ in every if net in tracks]
