@@ -131,7 +131,7 @@ nets_n = sorted({net for _, net, _ in pins_n})
 nets_p = sorted({net for strip in logic_p + island for net in strip.gates + strip.regions if net not in (None, "vdd")})
 near_n = ["left", "right", "mirror", None, None, "sense", None, None, "tap"]
 near_p = ["mirror", None, None, "sense", None, None, "tap", "upper", "top"]
-c1p_first = c1n_first + (len(nets_n) + len(nets_p) + near_n.count(None) + near_p.count(None)) * TRACK
+c1p_first = c1n_first + (len(nets_n) + len(nets_p) + near_n.count(None) + near_p.count(None) + 2) * TRACK
 width_p = max(s.width for s in logic_p + island)
 base_p = c1p_first + 450 + PAD + width_p
 rail_p = base_p + 610
@@ -158,11 +158,13 @@ rect("nwell", ix1 - 400, base_p - width_p - 400, well_x + 820, rail_p + 610)
 # (loads, mirror) between it and the rows, so that their stubs do not cross it. sense_n takes
 # the farthest tracks, with tap and upper kept away from it. coupling from sense into mirror
 # or left is fed back through the copies, and in the first drawing it cost about 18 ns a
-# femtofarad of response.
+# femtofarad of response. absent takes the middle track of both channels, an empty track past
+# sense_n: the reference sense pulls it up with 0.2 uA, and beside armed and tap it carried
+# 39 fF and let ready stay up 214 ns after a loss of vref at ss_cold.
 def track_order(pins, first):
     nets = {net for _, net, _ in pins}
-    rest = sorted(nets - set(first) - {"sense_n"})
-    return [net for net in first if net is None or net in nets] + rest + ["sense_n"]
+    rest = sorted(nets - set(first) - {"sense_n", "absent"})
+    return [net for net in first if net is None or net in nets] + rest + ["sense_n", None, "absent"]
 
 
 c1n = channel(pins_n, c1n_first, 1, track_order(pins_n, near_n))
