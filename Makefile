@@ -81,7 +81,7 @@ prbs-plot: all venv
 crossed-corners: all venv
 	signoff run corners/crossed.toml -j 2 --out build/crossed
 
-# 1 ms vdd ramp through the whole macro, outside CI: over two hours on three cores. A failed row
+# 1 ms vdd ramp through the whole macro, outside CI and never beside it, on three cores. A failed row
 # still gets its record written, and the record script then exits non-zero.
 RAMP_RUN := signoff run corners/records.toml -j 3 --out build/records/ramp_1ms
 ramp-1ms: all venv

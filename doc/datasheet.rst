@@ -27,13 +27,57 @@ simulations.
 
    Anode voltage and emitter current over one bit at tt (pulse bench, extracted driver).
 
-The driver core, with the four MIM units, the switches and their gate drivers, is drawn as a hard
-layout. Every figure below states whether it comes from the extracted driver, a schematic or the
+Every block is drawn by its own script and simulated from its extracted layout (capacitance only).
+The blocks are not yet assembled into one macro layout, so the nets between them carry estimated
+loads. Every figure below states whether it comes from the extracted blocks, a schematic or the
 real-number model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Content
+     - Area
+   * - goose_driver
+     - four MIM units of the quench capacitor in a 2 by 2 array, the switches, the gate drivers
+     - 3,834 um2
+   * - goose_bod
+     - divider of 104 res_high_po units in one row, interdigitated about its centre, with the 25
+       reference-side units at its ends; comparator, reference sense
+     - 8,931 um2
+   * - goose_bias
+     - beta multiplier with its 1 : 4 NMOS pair and PMOS mirror in rows with dummies, start-up
+     - 4,864 um2
+   * - goose_ctrl
+     - vddl sense, collapse detector, ok and ready
+     - 7,652 um2
+   * - goose_level_shifter
+     - one cell, placed three times
+     - 299 um2
+
+The areas are those that signoff reports for each block's configuration in CI.
 
 .. figure:: goose_driver.png
 
    Layout of goose_driver.
+
+.. figure:: goose_bod.png
+
+   Layout of goose_bod. The divider row lies along the bottom, with the compensation capacitors at
+   its right and the comparator above it.
+
+.. figure:: goose_bias.png
+
+   Layout of goose_bias. The resistor row lies along the bottom.
+
+.. figure:: goose_ctrl.png
+
+   Layout of goose_ctrl. The serpentine at the left holds the 32 long loads of the collapse detector.
+
+.. figure:: goose_level_shifter.png
+
+   Layout of goose_level_shifter. The thin-oxide input inverter sits at the left in its own well on
+   vddl.
 
 Pins
 ----
@@ -119,8 +163,8 @@ Power-up
    ready low and no pulse is fired below the rising trip, with the pins toggling (10 us ramp bench,
    and the 1 ms ramp record in Records). The bias start-up kicks at once when pd is released and again
    whenever the bias current has stayed near zero for 0.53 to 0.96 us, so on a power-up with pd
-   already low the bias is within 10 % of its current by vdd 2.12 V at the latest on ramps of 10 and
-   100 us, and ok rises on the 10 us ramp at 2.950 to 2.952 V.
+   already low the bias is within 10 % of its current by vdd 2.15 V at the latest on ramps of 10 and
+   100 us, and ok rises on the 10 us ramp at 2.937 to 2.951 V (extracted blocks).
 
 VBIAS absent
    VBIAS is applied only after ready has first gone high, and until then it may rest at 0 V or
@@ -153,19 +197,47 @@ Power-down
    comparator's hysteresis state.
 
 vddl loss
-   When vddl is lost, ok falls, the in shifter is forced to fire low, the rst shifter to hold high,
-   and ready is pulled low from the vdd side. On its return ready rises once vddl is above 1.15 to
-   1.42 V, where the shifters switch within a few ns. On a slow fall of vddl the shifters are forced
-   only once vddl is below 0.57 to 0.98 V, so the host must not send while vddl is under its range.
+   A sense on vdd watches vddl. When vddl falls below its fall level, ok falls, the in shifter is
+   forced to fire low, the rst shifter to hold high, and ready is pulled low from the vdd side. On a
+   10 us fall of vddl that happens at 1.27 (ss_cold) to 1.45 V (ff_hot), and no packet follows
+   (vddl_loss bench). On its return ready rises once vddl is above 1.35 to 1.53 V, where the shifters
+   switch within a few ns, and the fall level lies 78 to 82 mV under the release level (ctrl_vddl
+   bench, extracted goose_ctrl, 10 us ramps). Both levels rise with vdd, about 0.37 V for each volt,
+   so with vdd at 3.6 V and vddl at 1.62 V at -40 C and a fast NMOS the release comes within 20 mV of
+   the bottom of the vddl range (open item).
 
 Supply dip and collapse
    Below the falling trip ready is low and no pulse is fired. A dip of vdd to 2.6 V in mid-burst
    stops the emission within two bits and the burst recovers after it. A legal step of vdd from 3.6
    to 3.0 V and back, 10 ns each way, leaves ready high and every bit correct. The comparator answers
-   20 mV of overdrive in under 100 ns each way, and 50 mV of 4 MHz ripple on a slowly moving vdd gives
-   exactly one ready edge at each trip. On a collapse of vdd to any depth down to 0.6 V, in 50 ns or
+   20 mV of overdrive in under 100 ns each way. Ripple under the hysteresis gives exactly one ok and
+   ready edge at each trip on a slowly moving vdd: 50 mV peak to peak at 4 MHz and 40 mV at 1 MHz
+   (bod_ripple bench). Ripple larger than the hysteresis lets vdd itself cross both trips, and then the
+   number of decisions depends on its frequency and on how fast vdd moves. 80 mV at 1 MHz gave 3 to 7
+   edges at each crossing in the design review's runs, and 80 mV at 20 MHz one edge each way at 1 mV/us
+   at the three corners with the detector extracted, but three edges at the falling trip at 4 mV/us
+   (tt, schematic detector). ``make ripple-record`` runs these cases and was not run on this tree. The host must
+   keep ripple on vdd under 50 mV peak to peak near the trips. On a collapse of vdd to any depth down to 0.6 V, in 50 ns or
    over 2 us, ready falls within 200 ns of vdd passing its falling trip and stays low until vdd is back
-   above the rising trip. Below about 1.4 to 2.7 V a collapse detector that needs no bias takes over
+   above the rising trip. On a slow fall the comparator builds its overdrive slowly, so ready's fall is
+   given in both terms below (collapse_levels bench, extracted blocks).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fall of vdd
+        - ready low after the trip
+        - vdd where ready falls
+      * - 50 ns
+        - 45 to 92 ns
+        - at the depth (0.6 to 2.2 V)
+      * - 2 us
+        - 76 to 93 ns
+        - 2.71 to 2.79 V
+      * - 10 us
+        - 0 to 90 ns
+        - 2.82 to 2.83 V
+ Below about 1.4 to 2.7 V a collapse detector that needs no bias takes over
    from the starved comparator and pulls ok low from the vddl side, so it acts with vdd at 0 V too.
    After a collapse ready returns only once vdd has passed the rising trip and the comparator has
    decided afresh.
@@ -294,7 +366,12 @@ Characteristics
 Unless a row says otherwise, the figures come from ``signoff run signoff/goose.toml`` in CI at tt,
 ss_cold and ff_hot. Min and max are taken over the three corners, and typ is tt. Where the netlist
 reads extracted, goose_driver is simulated from its layout (capacitance only) and every other block
-from its schematic. Schematic means that the bench holds no driver. Model figures come from the
+from its schematic. This table is from the CI run of the tree before the other four blocks were
+drawn and has not been redone. The README's results table gives every figure of the CI run on the
+five extracted blocks, with the earlier figure beside each one that moved. The largest moves are the
+enabled idle current (8.00 to 11.16 uA at tt), the energy per bit (13.64 to 15.65 pJ), the
+comparator's response (up to 95.9 ns falling at ss_cold) and the stop after a loss of vref (up to
+169 ns at ss_cold). Schematic means that the bench holds no driver. Model figures come from the
 real-number model, whose parameters are taken from each corner's block runs.
 
 .. list-table::
@@ -663,8 +740,8 @@ bench, because the comparator answers about 70 ns after vdd passes its trip, and
 The 1 ms ramp toggles the pins in bursts of 2 us every 20 us and without a break from 760 us, and is
 kept in the 1 ms supply ramp record. Its figures in the table are from the circuits before the
 comparator with diode loads, the start-up that re-arms and the collapse detector on two diode drops.
-The record's run on this tree was stopped by its two-hour time-out at every corner, and the record
-says so. The collapse_levels figures are measured from the vdd at which
+Its run on the comparator with diode loads was stopped by its two-hour time-out at every corner, and
+it was not run on the drawn blocks. The collapse_levels figures are measured from the vdd at which
 each run's own falling trip lies, and no later than where vdd passes 2.80 V, because on a 2 us fall
 vdd alone takes 180 to 250 ns from 2.95 V to the trip. The power-down current is largest with VBIAS
 at 0 V, where the anode keeper forward-biases the emitter with about 0.1 uA. The vdd energy per bit
@@ -677,7 +754,8 @@ includes the idle current of the bias and detector over the burst.
 
 .. figure:: bod_trips.png
 
-   Falling and rising brown-out trips of 30 mismatch samples at each corner (bod bench, schematic).
+   Falling and rising brown-out trips of 30 mismatch samples at each corner (bod bench, schematic
+   detector before it was drawn).
    The dashed lines are the falling-trip limits and the 2.97 V ceiling of the rising trip.
 
 .. figure:: wake_tt.png
@@ -706,6 +784,10 @@ Runs too long for CI are make targets whose results are kept in the project.
      - ``signoff run corners/records.toml``, tt, ss_cold and ff_hot
      - 1 ms vdd ramp through the whole macro with VBIAS grounded and the pins toggling, kept in the
        1 ms supply ramp record
+   * - ``make ripple-record``
+     - ``signoff sim signoff/goose.toml bod_ripple`` with 80 mV of ripple, tt, ss_cold and ff_hot
+     - Edges of bod_ok and ok with ripple over the hysteresis, kept in this datasheet (Supply dip and
+       collapse)
    * - ``make crossed-corners``
      - ``signoff run corners/crossed.toml``, eight crossings
      - The short benches at crossed process, temperature and passive corners, kept in the design notes
@@ -719,7 +801,8 @@ Open items
 The rows that are missed or not built stand on the project's list of open items with their best
 figures. For the integrator the relevant ones are ready at vdd 2.7 V while vref returns with pd
 already released (Reference lost or returning), which the sleep controller avoids, the vdd energy per
-bit (13.6 pJ at tt against 8 pJ), and a collapse in 50 ns to 2.2 V at ff with -40 C, a crossed corner,
+bit (15.65 pJ at tt against 8 pJ), one wrong bit after a dip over 2 us at ss_cold, the vddl sense at
+crossed corners (Sequencing), and a collapse in 50 ns to 2.2 V at ff with -40 C, a crossed corner,
 that lowers ready 255 ns after the trip. The comparator's current at ff_hot and the control block's
-enabled current are over the plan's budgets, which the enabled idle current of 8.0 uA at tt still
-meets. The blocks other than the driver are not drawn yet.
+enabled current are over the plan's budgets, which the enabled idle current of 11.16 uA at tt still
+meets. The blocks are drawn one by one and not yet assembled into one macro layout.

@@ -269,6 +269,38 @@ Reference sense read low on a fast edge
    falling level 40 to 50 mV low (0.755 against 0.791 V at tt). The rows on the levels take them from a
    0.02 V/us block run inside the model bench.
 
+Response after extraction
+   Drawn and extracted, the comparator answered 20 mV of overdrive in 177 ns falling and 144 ns rising
+   at tt against 63 and 59 ns on the schematic. Removing the extracted capacitance one group at a time
+   (``signoff extract signoff/goose_bod.toml``, scratch decks of bod_response) gave 54 and 52 ns with no
+   wiring at all. sense, which the small copies slew, cost most: its 14 fF of wiring alone took the
+   response from 80 to 169 ns, and 2 fF of coupling from sense into mirror and left cost about 37 ns,
+   because the slow mirror node feeds it back through the copies. mirror's 24 fF cost about 30 ns, and
+   the tap, with about 130 fF more to vss than to upper, first moved only 82 % of a vdd step (13 to
+   26 ns). The sense drains and gates now sit together beside the loads, sense runs two empty tracks
+   clear of every other net, the mirror trunk drops straight onto its device, and XCT2 is 145 fF (was
+   280) and XCR 415 fF (was 480), so the capacitive division at the tap equals the resistive one with
+   the wiring counted. Layout alone reached 121 ns at ss_cold. The mirror branch now carries the whole
+   right-hand current in units of w = 0.84, about a quarter of the tail more, which gives 86 and 79 ns
+   at tt and 96 and 84 ns at ss_cold (``signoff sim signoff/goose.toml bod_response``). One diode unit
+   of w = 0.42 at that current narrowed the hysteresis at ff_hot to 44.7 to 51.5 mV, and sense on met4
+   was worse than on met2 (152 ns).
+
+Reference sense slow once drawn
+   The first CI run on the drawn blocks failed vref_loss at ss_cold: ready stayed up 214 ns after vref
+   passed the sense's falling level, against 200 ns, and one interval of ready counted without vref.
+   The node absent, which the reference sense pulls up with about 0.2 uA, carried 39 fF, 14 fF of it
+   to armed and 9 fF to tap on the neighbouring tracks of the channel (29 to 47 ns before, with about
+   5 fF estimated). absent now takes the middle track of both channels, past an empty one, and carries
+   26 fF, which gives 169 ns at ss_cold (``signoff sim signoff/goose.toml vref_loss --corner ss_cold``).
+
+Wrong bit after a slow dip
+   With absent on the middle track, the second CI run of the drawn blocks gave one wrong bit among the
+   first four after ready returned from the dip over 2 us at ss_cold (dip bench), where the first run,
+   with absent beside armed and tap, gave none. absent now lies two tracks from sense_n (7 fF), which
+   swings as bod_ok rises, and a kick through it into the reference sense is the suspect. It is not
+   confirmed, and the row stands on the list of open items.
+
 Level shifter
 -------------
 
@@ -482,6 +514,15 @@ Planted fault crashing the model bench
    On the comparator with diode loads, the re-arming start-up and the two-diode collapse detector it
    was stopped by its 120-minute time-out at every corner after about 97 CPU-minutes each, with a CI
    run sharing the machine. The record says so, and the configuration now allows 240 minutes.
+   Between bursts nothing in the macro switches, but the pin sources kept toggling behind their gates,
+   so every one of their edges was a breakpoint. The bursts now come from sources that stay still
+   between them (a 2 us run of frames repeated every 20 us), and the ceiling is 10 ns, with each pin
+   edge still a breakpoint. Over the first 100 us at tt (``signoff sim`` of both decks through a
+   scratch configuration, five bursts, vdd up to 0.33 V) the old deck took 86,732 time points and about
+   10 minutes, the new one 16,612 points and about 2 minutes, both on a busy machine, with the same
+   maxima to within the noise: ready 4.9 and 4.4 uV, ok 0.50 and 0.60 mV, the switch gate 83 mV in both,
+   the VBIAS current 35 and 44 nA. The whole record was not run again on the drawn blocks, because it
+   must run alone and the session's machine went to CI.
 
 Crossed corners
 ---------------

@@ -17,7 +17,10 @@ divider hysteresis, a start-up that re-arms, every block drawn) by a reviewer wh
 who worked by reading, hand calculation and short runs of private decks on the schematic bias,
 detector and control blocks. Their figures after the fix come from ``signoff sim signoff/goose.toml
 BENCH`` and from ``signoff run signoff/goose.toml``, with goose_driver extracted and the other blocks as
-schematics. The current figures of every row are in the README.
+schematics. G1 to G5 come from a later reading of the comparator with divider hysteresis, the
+re-arming start-up and the collapse detector, with CI run on a clean clone and short private runs, and
+their figures after the fix from runs on the five drawn blocks. The current figures of every row are in
+the README.
 
 Findings
 --------
@@ -240,8 +243,12 @@ Findings
        extracted layout.
      - Medium
      - Each such fault moves to its block's layout script when the block is drawn.
-     - Open: goose_bod and goose_level_shifter are not drawn yet, so both faults still patch the
-       schematics and are caught (model_trip_fall and charge rows). Listed with the undrawn blocks.
+     - Closed. The shifter-load fault draws the loads as wide as the pull-downs in
+       layout/goose_level_shifter.py and fails the charge row. The divider fault moves the tap one unit
+       up in layout/goose_bod.py and in the schematic together, because LVS refuses a layout whose
+       merged divider pieces differ from the schematic's, and it fails model_trip_fall (2.788 V at tt).
+       goose_bias carries a layout fault of its own (the core resistor tied to vss at its fourth unit),
+       which LVS catches.
    * - E5
      - A start-up that re-arms at once would kick the bias mid-burst on a legal supply step, which drops
        the bias current under half for 9 to 79 ns.
@@ -257,8 +264,10 @@ Findings
      - Every piece is whole units of l = 18, each its own instance, in drawn order: 43 under the tap,
        59 above it and 2 in the hysteresis piece, with 25 in series with vref.
      - bod bench over 30 samples a corner: falling trip 2.829 to 2.877 V, rising trip at mean + 3 sigma
-       at most 2.944 V, hysteresis 53.3 to 57.1 mV (row bod_hysteresis). The drawn divider is not built
-       yet.
+       at most 2.944 V, hysteresis 53.3 to 57.1 mV (row bod_hysteresis), schematic. Drawn as one row
+       of 104 units interdigitated about its centre with the 25 reference units at its ends, and
+       extracted: falling trip 2.834 to 2.878 V over 30 samples at each locked corner (goose_bod
+       configuration, its own row), and the rows of goose.toml as in the README.
    * - E7
      - Energy. The new comparator adds about 0.7 pJ a bit, and the extracted wiring on the driver's
        switched gate nets about 3.6 pJ, so the 8 pJ stretch cannot close from sizing alone.
@@ -284,8 +293,11 @@ Findings
        the replica sense is set only once vddl is gone.
      - Medium
      - The vddl sense acts on a fall too, no more than 100 mV under its release level.
-     - Open: it comes with the drawing of goose_ctrl, with a slow fall added to the vddl_loss bench and
-       a row on both levels. Listed as vddl_falling.
+     - Closed. The sense is a ratioed stage on vdd with both gates on vddl. goose_ctrl configuration,
+       ctrl_vddl bench on 10 us ramps, extracted: release 1.347 to 1.531 V (row, at most 1.55 V) and
+       fall 78 to 82 mV under it (row, at most 100 mV). vddl_loss bench with a 10 us fall, row
+       vddl_loss_slow: ready falls at vddl 1.27 to 1.45 V and no error at every corner. At crossings its
+       levels follow vdd, which is listed (vddl_sense_crossed).
 
 Checked and held in that review: ready falls 2.1 ns after pd rises at ss_cold, so a bit offered on the
 clock after the sleep edge is cleared before it is taken. A 10 us vdd ramp with vref at 0 V and pd low
@@ -299,3 +311,63 @@ and within 10 % at 1.8 V at ss_cold and at fs with -40 C (DC), a 100 us ramp wit
 encoder holds them (ok at 2.927 to 2.937 V at tt, ss_cold, and fs and sf with -40 C), vddl returning
 over 10 us at tt, power-down with the hysteresis switch off and the reference sense set (reasoned), and
 0.3 uA for the start-up sense against nA of leakage at 125 C (reasoned).
+
+Review of the supervision circuits
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The macro-alone case of the vref_return bench met the logic's rst, which the idle encoder holds
+       high, in an or gate, so rst never toggled and the anode was not reset between pulses. The listed
+       figures of the two macro-alone rows came from that broken case.
+     - Medium
+     - The bench's rst and the logic's rst meet in an and gate, and the bench's rst is held high while
+       the controller drives.
+     - vref_return at the three corners in CI: ready high 700 to 922 ns and 9 to 10 packets with rst
+       toggling (685 to 918 ns and 7 to 17 packets before), which signoff/pending now gives. Driven
+       through the controller: no ready and no packet.
+   * - G2
+     - The model wrote the time of pd's fall in a block of its own and read it in the decision block on
+       the same step, so the wake depended on the order in which the simulator ran the two.
+     - Medium
+     - The decision block records pd's fall itself.
+     - tests/test_model_wake.py runs tb/goose_tx_model_wake.sv in Icarus: pd released on the step of a
+       vdd change, after a 25 ns power-down, and plainly, each with ready after exactly the wake
+       parameter. Icarus ran the old model in the safe order too. Verilator does not run the model,
+       which disables blocks by name.
+   * - G3
+     - On a 10 us fall of vdd at ss_cold ready fell 206 to 256 ns after the sample's own trip, with vdd
+       at 2.82 to 2.83 V, because at a slow fall the comparator builds its overdrive slowly.
+     - Low
+     - None in the circuit. The datasheet gives ready's fall in both terms for falls of 50 ns, 2 us and
+       10 us.
+     - collapse_levels with 10 us falls to 2.0 and 1.2 V at every corner, rows
+       collapse_levels_slow_switch (no closure) and collapse_levels_slow_ready_vdd (vdd at ready's fall
+       at least 2.5 V): no closure, and ready falls 0 to 90 ns after the trip with vdd at 2.82 to
+       2.83 V at every corner, extracted blocks.
+   * - G4
+     - Ripple larger than the hysteresis: 80 mV at 1 MHz gave 3 to 7 edges of ok at each crossing.
+     - Low
+     - None in the circuit. The datasheet states the ripple that gives one decision.
+     - bod_ripple rows at 40 mV and 1 MHz (one edge each way at every corner) and ``make
+       ripple-record`` for 80 mV, which was not run on this tree. 80 mV at 20 MHz gave one edge each
+       way at 1 mV/us at the three corners (extracted detector) but three at the falling trip at
+       4 mV/us (tt, schematic detector), so the datasheet asks for ripple under the hysteresis.
+   * - G5
+     - The 1 ms ramp record had no figures for the landed circuits: its run was stopped by its time-out
+       while it shared the machine with CI.
+     - Medium
+     - The record runs alone. Its pins now stay still between bursts, so that no source edge sets the
+       time step there, under a 10 ns ceiling.
+     - Open. The quieter deck was checked against the old one over its first 100 us at tt (design
+       notes), but the record was not run on the drawn blocks, because it must run alone and the
+       machine went to CI. Listed (ramp_1ms_record).
+
