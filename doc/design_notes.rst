@@ -521,8 +521,8 @@ Planted fault crashing the model bench
    scratch configuration, five bursts, vdd up to 0.33 V) the old deck took 86,732 time points and about
    10 minutes, the new one 16,612 points and about 2 minutes, both on a busy machine, with the same
    maxima to within the noise: ready 4.9 and 4.4 uV, ok 0.50 and 0.60 mV, the switch gate 83 mV in both,
-   the VBIAS current 35 and 44 nA. The whole record was not run again on the drawn blocks, because it
-   must run alone and the session's machine went to CI.
+   the VBIAS current 35 and 44 nA. The whole record on the drawn blocks, started alone on three cores
+   after CI, was stopped unfinished after 31 minutes at every corner.
 
 Crossed corners
 ---------------

@@ -368,6 +368,6 @@ Review of the supervision circuits
      - The record runs alone. Its pins now stay still between bursts, so that no source edge sets the
        time step there, under a 10 ns ceiling.
      - Open. The quieter deck was checked against the old one over its first 100 us at tt (design
-       notes), but the record was not run on the drawn blocks, because it must run alone and the
-       machine went to CI. Listed (ramp_1ms_record).
+       notes), but the record, started alone on three cores after CI, was stopped unfinished after 31
+       minutes at every corner. Listed (ramp_1ms_record).
 

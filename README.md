@@ -83,7 +83,7 @@ Each drawn block also has a configuration of its own, which holds it to DRC in M
 
 The missed rows stand in signoff/pending with their best figures, so the run ends SIGNOFF OPEN, not PASS. Among them is one regression of this tree: the dip over 2 us gives one wrong bit after recovery at ss_cold, which the first CI run of the drawn blocks did not show (design notes). The list also holds figures of the plan that no row gates (the comparator's and the control block's currents, the vddl sense at crossed corners, a collapse at one crossed corner), the CPU time of CI, and the parts not built yet (the assembled macro, charge select, the SPAD channel). Five planted faults are caught: the level shifter's loads drawn as wide as its pull-downs (charge row at ss_cold), the brown-out divider tap drawn one unit up (the falling trip that the model reads), the sleep controller releasing pd without waiting for ready to fall (encoder_bench), the clearing NMOS gate drawn on hold (LVS, in the driver's configuration) and the bias core resistor tied to vss at its fourth unit (LVS, in the bias configuration). `.ci/run` prints its wall time and the CPU time of everything it ran: 52 minutes and 343 CPU-minutes (was 28 minutes and 168 CPU-minutes before the blocks were drawn) on 8 cores for this tree, over the 60 minutes and 200 CPU-minutes that a 2-core machine needs (listed).
 
-Three records are too long for CI and are kept in doc/. `make ramp-1ms` ramps vdd over 1 ms through the whole macro at the three corners (doc/ramp_1ms.rst). It was not run on this tree: it must run alone, and its last figures (ok at 2.918 to 2.921 V, no early event) are from the circuits before the comparator with diode loads. Its deck now keeps the pins still between bursts under a 10 ns step ceiling, which took a fifth of the time points over the first 100 us at tt. `make ripple-record` runs the brown-out sweep with 80 mV of ripple at 1 and 20 MHz and was not run on this tree. `make model-prbs127` sends a whole PRBS7 period through the model at the three corners with no bit error (doc/model_prbs127.txt).
+Three records are too long for CI and are kept in doc/. `make ramp-1ms` ramps vdd over 1 ms through the whole macro at the three corners (doc/ramp_1ms.rst). On this tree it was started alone on three cores after CI and stopped unfinished after 31 minutes, so its last figures (ok at 2.918 to 2.921 V, no early event) are from the circuits before the comparator with diode loads. Its deck now keeps the pins still between bursts under a 10 ns step ceiling, which took a fifth of the time points over the first 100 us at tt. `make ripple-record` runs the brown-out sweep with 80 mV of ripple at 1 and 20 MHz and was not run on this tree. `make model-prbs127` sends a whole PRBS7 period through the model at the three corners with no bit error (doc/model_prbs127.txt).
 
 ## Use
 
