@@ -182,14 +182,15 @@ Reference lost or returning
    The trips scale with vref, 2.85 V times vref / 1.2 V at tt, so a reference more than 1 % low moves
    the falling trip toward the bottom of its range, and below 1.18 V it lies under 2.80 V. A reference
    sense in the detector holds ready low while vref is under 0.64 V (ff_hot) to 0.91 V (ss_cold), and
-   power-down sets it, so ready and emission stop within 28 to 50 ns of vref passing that level and no
-   ready comes with vref at 0 V (vref_loss bench). Between that level and 1.2 V the macro cannot tell a
-   low reference from a low vdd. When vref returns with pd already low, the comparator decides on the
-   reference behind its 0.22 to 0.31 us filter, and at vdd 2.7 V ready is then high for about 0.8 us
-   and packets are sent (vref_return bench, missed and listed). The sleep controller therefore raises
-   pd on every clock on which vref_ok reads low, mid-burst too, and releases it only once vref_ok has
-   been high for 128 clocks (1.6 us), about five time constants of that filter at its slowest corner.
-   Driven through the sleep controller, the same return gives no ready and no packet at every corner.
+   power-down sets it, so ready and emission stop 76 to 169 ns (ss_cold slowest) after vref passes that
+   level and no ready comes with vref at 0 V (vref_loss bench, five blocks extracted). Between that
+   level and 1.2 V the macro cannot tell a low reference from a low vdd. When vref returns with pd
+   already low, the comparator decides on the reference behind its 0.22 to 0.31 us filter, and at vdd
+   2.7 V ready is then high for about 0.8 us and packets are sent (vref_return bench, missed and
+   listed). The sleep controller therefore raises pd on every clock on which vref_ok reads low,
+   mid-burst too, and releases it only once vref_ok has been high for 128 clocks (1.6 us), about five
+   time constants of that filter at its slowest corner. Driven through the sleep controller, the same
+   return gives no ready and no packet at every corner.
 
 Power-down
    After every power-down, ready must have gone low before pd is released again, so that the
@@ -207,20 +208,23 @@ vddl loss
    the bottom of the vddl range (open item).
 
 Supply dip and collapse
-   Below the falling trip ready is low and no pulse is fired. A dip of vdd to 2.6 V in mid-burst
-   stops the emission within two bits and the burst recovers after it. A legal step of vdd from 3.6
-   to 3.0 V and back, 10 ns each way, leaves ready high and every bit correct. The comparator answers
-   20 mV of overdrive in under 100 ns each way. Ripple under the hysteresis gives exactly one ok and
-   ready edge at each trip on a slowly moving vdd: 50 mV peak to peak at 4 MHz and 40 mV at 1 MHz
-   (bod_ripple bench). Ripple larger than the hysteresis lets vdd itself cross both trips, and then the
-   number of decisions depends on its frequency and on how fast vdd moves. 80 mV at 1 MHz gave 3 to 7
-   edges at each crossing in the design review's runs, and 80 mV at 20 MHz one edge each way at 1 mV/us
-   at the three corners with the detector extracted, but three edges at the falling trip at 4 mV/us
-   (tt, schematic detector). ``make ripple-record`` runs these cases and was not run on this tree. The host must
-   keep ripple on vdd under 50 mV peak to peak near the trips. On a collapse of vdd to any depth down to 0.6 V, in 50 ns or
-   over 2 us, ready falls within 200 ns of vdd passing its falling trip and stays low until vdd is back
-   above the rising trip. On a slow fall the comparator builds its overdrive slowly, so ready's fall is
-   given in both terms below (collapse_levels bench, extracted blocks).
+   Below the falling trip ready is low and no pulse is fired. A dip of vdd to 2.6 V in mid-burst stops
+   the emission within two bits and the burst recovers after it. A legal step of vdd from 3.6 to 3.0 V
+   and back, 10 ns each way, leaves ready high and every bit correct. With vdd stepped to 20 mV past a
+   trip from 20 mV on the other side of it, the comparator answers in under 100 ns each way
+   (bod_response bench, bias, detector and control blocks extracted). From 100 mV on the other side it
+   takes longer than 100 ns each way, which fails the plan's 100 ns budget; no bench of the project
+   runs that step. Ripple under the hysteresis gives exactly one ok and ready edge at each trip on a
+   slowly moving vdd: 50 mV peak to peak at 4 MHz and 40 mV at 1 MHz (bod_ripple bench). Ripple larger
+   than the hysteresis lets vdd itself cross both trips, and then the number of decisions depends on
+   its frequency and on how fast vdd moves. 80 mV at 1 MHz gave 3 to 7 edges at each crossing in the
+   design review's runs, and 80 mV at 20 MHz one edge each way at 1 mV/us at the three corners with the
+   detector extracted, but three edges at the falling trip at 4 mV/us (tt, schematic detector).
+   ``make ripple-record`` runs these cases and was not run on this tree. The host must keep ripple on
+   vdd under 50 mV peak to peak near the trips. On a collapse of vdd to any depth down to 0.6 V, in
+   50 ns or over 2 us, ready falls within 200 ns of vdd passing its falling trip and stays low until
+   vdd is back above the rising trip. On a slow fall the comparator builds its overdrive slowly, so
+   ready's fall is given in both terms below (collapse_levels bench, extracted blocks).
 
    .. list-table::
       :header-rows: 1
@@ -475,14 +479,14 @@ real-number model, whose parameters are taken from each corner's block runs.
      - 50 to 60 mV (the plan's budget)
      - bod
      - schematic
-   * - Comparator response at 20 mV overdrive, falling
+   * - Comparator response, vdd stepped from 20 mV above the falling trip to 20 mV below it
      - 74.6 ns
      - 82.3 ns
      - 91.5 ns
      - 100 ns (the plan's budget)
      - bod_response
      - schematic
-   * - Comparator response at 20 mV overdrive, rising
+   * - Comparator response, vdd stepped from 20 mV below the rising trip to 20 mV above it
      - 64.7 ns
      - 71.8 ns
      - 81.2 ns

@@ -175,8 +175,9 @@ Findings
        so bod_ok is decided afresh once vref is back.
      - vref_loss bench with rows vref_absent_ready, vref_loss_stop, vref_loss_late_packets,
        vref_return_charge and vref_loss at every corner: no ready and no packet with vref at 0 V,
-       ready low and emission ended 28 to 50 ns after vref passes the sense level, packets of 3.16 to
-       4.20 pC after its return. The sense levels come from the model bench, with rows on them.
+       ready low and emission ended 76 to 169 ns after vref passes the sense level (five blocks
+       extracted), packets of 3.16 to 4.20 pC after its return (before the four other blocks were
+       drawn). The sense levels come from the model bench, with rows on them.
    * - V2
      - vref returning with vdd at 2.7 V, below the trip, and pd released. The sense clears on vref itself
        while the comparator sees vref behind its 0.22 to 0.31 us filter, and below 1.2 V its trip scales

@@ -47,7 +47,7 @@ Each drawn block also has a configuration of its own, which holds it to DRC in M
 | Falling brown-out trip, 30 mismatch samples a corner | bod | 2.836 to 2.888 V (was 2.816 to 2.876) | 2.80 to 2.95 V |
 | Rising brown-out trip, mean + 3 sigma | bod | at most 2.945 V (tt; was 2.946) | at most 2.97 V (own row) |
 | Hysteresis, 30 mismatch samples at tt | bod | 54.8 to 56.8 mV (was 54.6 to 57.6 over three corners) | 50 to 60 mV (own row, the plan's budget) |
-| Comparator response at 20 mV overdrive, falling and rising | bod_response | 86.1 to 95.9 ns and 78.9 to 83.9 ns (ss_cold; were 74.6 to 91.5 and 64.7 to 81.2) | at most 100 ns (own rows, the plan's budget) |
+| Comparator response, vdd stepped to 20 mV past each trip from 20 mV on the other side, falling and rising | bod_response | 86.1 to 95.9 ns and 78.9 to 83.9 ns (ss_cold; were 74.6 to 91.5 and 64.7 to 81.2) | at most 100 ns (own rows, the plan's budget) |
 | Edges of bod_ok and of ok on a slow sweep through each trip with 50 mV of 4 MHz ripple, and of ok with 40 mV of 1 MHz ripple | bod_ripple | exactly one each way | exactly one (own rows) |
 | Power-down release to ready, long power-down, wake by data through the sleep controller, two-clock power-down | wake | 0.12 to 1.03 us (ss_cold; was 0.07 to 1.14) | at most 5 us |
 | Enabled idle vdd current | idle | 11.16 uA (tt; was 8.00) | at most 15 uA at tt |
