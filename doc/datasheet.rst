@@ -44,7 +44,7 @@ real-number model.
    * - goose_bod
      - divider of 104 res_high_po units in one row, interdigitated about its centre, with the 25
        reference-side units at its ends; comparator, reference sense
-     - 8,931 um2
+     - 8,994 um2
    * - goose_bias
      - beta multiplier with its 1 : 4 NMOS pair and PMOS mirror in rows with dummies, start-up
      - 4,864 um2

@@ -243,8 +243,10 @@ for port, tracks, pins in (("vref", c_top, pins_top), ("ib", c1p, pins_p), ("pd"
     first = min(x for x, net, _ in pins if net == port)
     label("met2", port, first - 130, tracks[port] - 130, first + 130, tracks[port] + 130)
 
-# thick-oxide marker over the transistors
+# thick-oxide marker over the transistors and both rails' taps, 500 nm past everything drawn
+# across the cell as in the other blocks: the kit wants 180 nm of it past a 5 v diffusion or tap
+# (diff/tap.22), and the psdm at the vss tap's right end is only 130 nm past the tap
 box = cell.bbox()
-rect("hvi", box.left, rail_n - 700, box.right, rail_p + 700)
+rect("hvi", box.left - 500, rail_n - 700, box.right + 500, rail_p + 700)
 
 write(OUT)
