@@ -301,6 +301,13 @@ Wrong bit after a slow dip
    swings as bod_ok rises, and a kick through it into the reference sense is the suspect. It is not
    confirmed, and the row stands on the list of open items.
 
+Thick-oxide marker short of the vss tap
+   A check of the kit's rules outside signoff found hvi 130 nm past the right end of the detector's
+   vss tap, against the 180 nm of diff/tap.22: the marker ended at the cell's bounding box, which the
+   tap's psdm sets there. The marker now reaches 500 nm past the bounding box on the left and right,
+   as in the other blocks. The extracted netlist is the same line for line, and the block's area is
+   8,994 um2 (signoff's lvs figure in CI).
+
 Level shifter
 -------------
 
